@@ -15,58 +15,41 @@ xup9_3 top_p  p9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup9_4 top_p  p9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup9_5 top_p  p9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup9_6 top_p  p9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p9 p9     vss 7.00f  ;* bottom-plate line
 * bit 9, 1 of its units on p9g
 xup9g_0 top_p  p9g  cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p9g p9g    vss 1.00f  ;* bottom-plate line
 * bit 8, 4 of its units on p8
 xup8_0 top_p  p8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup8_1 top_p  p8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup8_2 top_p  p8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup8_3 top_p  p8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p8 p8     vss 4.00f  ;* bottom-plate line
 * bit 7, 2 of its units on p7
 xup7_0 top_p  p7   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup7_1 top_p  p7   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p7 p7     vss 2.00f  ;* bottom-plate line
 * bit 6, 1 of its units on p6
 xup6_0 top_p  p6   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p6 p6     vss 1.00f  ;* bottom-plate line
 * bit 5, 4 of its units on p5
 xup5_0 mid_p  p5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup5_1 mid_p  p5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup5_2 mid_p  p5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup5_3 mid_p  p5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p5 p5     vss 4.00f  ;* bottom-plate line
 * bit 4, 2 of its units on p4
 xup4_0 mid_p  p4   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup4_1 mid_p  p4   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p4 p4     vss 2.00f  ;* bottom-plate line
 * bit 3, 1 of its units on p3
 xup3_0 mid_p  p3   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p3 p3     vss 1.00f  ;* bottom-plate line
 * bit 2, 4 of its units on p2
 xup2_0 low_p  p2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup2_1 low_p  p2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup2_2 low_p  p2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup2_3 low_p  p2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p2 p2     vss 4.00f  ;* bottom-plate line
 * bit 1, 2 of its units on p1
 xup1_0 low_p  p1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xup1_1 low_p  p1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p1 p1     vss 2.00f  ;* bottom-plate line
 * bit 0, 1 of its units on p0
 xup0_0 low_p  p0   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_p0 p0     vss 1.00f  ;* bottom-plate line
 * bridges, bottom plate toward the section below
-xcb1p top_p mid_p cap_cmim w=5.840u l=5.840u  ;* Cb1 52.33 fF less the coupling across it
-xcb2p mid_p low_p cap_cmim w=5.505u l=5.505u  ;* Cb2 46.52 fF less the coupling across it
-* estimated wire loads
-cwire_cp1p  mid_p vss   13.38f  ;* Cp1 budget, 0.3 Cu
-cwire_cp2p  low_p vss   13.38f  ;* Cp2 budget, 0.3 Cu
-cwire_x1p   top_p mid_p 0.20f  ;* across Cb1, shielded routing
-cwire_x2p   mid_p low_p 0.20f  ;* across Cb2, shielded routing
-cwire_topp  top_p vss   20.00f  ;* top-plate routing over the array
+xcb1p top_p mid_p cap_cmim w=5.840u l=5.840u  ;* 52.09 fF drawn, Cb1 52.91 fF less 0.77 fF across it
+xcb2p mid_p low_p cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.94 fF less 0.79 fF across it
 
 *--- Side n --------------------------------------------------------
 
@@ -78,95 +61,80 @@ xun9_3 top_n  n9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun9_4 top_n  n9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun9_5 top_n  n9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun9_6 top_n  n9   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n9 n9     vss 7.00f  ;* bottom-plate line
 * bit 9, 1 of its units on n9g
 xun9g_0 top_n  n9g  cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n9g n9g    vss 1.00f  ;* bottom-plate line
 * bit 8, 4 of its units on n8
 xun8_0 top_n  n8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun8_1 top_n  n8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun8_2 top_n  n8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun8_3 top_n  n8   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n8 n8     vss 4.00f  ;* bottom-plate line
 * bit 7, 2 of its units on n7
 xun7_0 top_n  n7   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun7_1 top_n  n7   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n7 n7     vss 2.00f  ;* bottom-plate line
 * bit 6, 1 of its units on n6
 xun6_0 top_n  n6   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n6 n6     vss 1.00f  ;* bottom-plate line
 * bit 5, 4 of its units on n5
 xun5_0 mid_n  n5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun5_1 mid_n  n5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun5_2 mid_n  n5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun5_3 mid_n  n5   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n5 n5     vss 4.00f  ;* bottom-plate line
 * bit 4, 2 of its units on n4
 xun4_0 mid_n  n4   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun4_1 mid_n  n4   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n4 n4     vss 2.00f  ;* bottom-plate line
 * bit 3, 1 of its units on n3
 xun3_0 mid_n  n3   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n3 n3     vss 1.00f  ;* bottom-plate line
 * bit 2, 4 of its units on n2
 xun2_0 low_n  n2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun2_1 low_n  n2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun2_2 low_n  n2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun2_3 low_n  n2   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n2 n2     vss 4.00f  ;* bottom-plate line
 * bit 1, 2 of its units on n1
 xun1_0 low_n  n1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 xun1_1 low_n  n1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n1 n1     vss 2.00f  ;* bottom-plate line
 * bit 0, 1 of its units on n0
 xun0_0 low_n  n0   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
-cwire_n0 n0     vss 1.00f  ;* bottom-plate line
 * bridges, bottom plate toward the section below
-xcb1n top_n mid_n cap_cmim w=5.840u l=5.840u  ;* Cb1 52.33 fF less the coupling across it
-xcb2n mid_n low_n cap_cmim w=5.505u l=5.505u  ;* Cb2 46.52 fF less the coupling across it
-* estimated wire loads
-cwire_cp1n  mid_n vss   13.38f  ;* Cp1 budget, 0.3 Cu
-cwire_cp2n  low_n vss   13.38f  ;* Cp2 budget, 0.3 Cu
-cwire_x1n   top_n mid_n 0.20f  ;* across Cb1, shielded routing
-cwire_x2n   mid_n low_n 0.20f  ;* across Cb2, shielded routing
-cwire_topn  top_n vss   20.00f  ;* top-plate routing over the array
+xcb1n top_n mid_n cap_cmim w=5.840u l=5.840u  ;* 52.09 fF drawn, Cb1 52.91 fF less 0.77 fF across it
+xcb2n mid_n low_n cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.94 fF less 0.79 fF across it
 
-*--- Edge dummies -----------------------------------------------------
+*--- Dummies ----------------------------------------------------------
 
-xdummy0 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy1 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy2 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy3 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy4 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy5 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy6 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy7 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy8 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy9 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy10 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy11 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy12 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy13 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy14 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy15 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy16 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy17 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy18 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy19 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy20 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy21 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy22 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy23 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy24 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy25 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy26 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy27 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy28 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy29 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy30 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy31 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy32 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy33 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy34 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
-xdummy35 vss vss cap_cmim w=5.400u l=5.400u  ;* edge ring, unit size
+xdummy0 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy1 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy2 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy3 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy4 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy5 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy6 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy7 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy8 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy9 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy10 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy11 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy12 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy13 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy14 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy15 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy16 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy17 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy18 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy19 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy20 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy21 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy22 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy23 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy24 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy25 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy26 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy27 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy28 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy29 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy30 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy31 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy32 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy33 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy34 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy35 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy36 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
+xdummy37 vss vss cap_cmim w=5.400u l=5.400u  ;* ring or spare slot, unit size
 .ends cdac

@@ -3,42 +3,67 @@
 # cdac.tcl  Types out the split capacitor array netlist
 #----------------------------------------------------------------------
 
-#--- Unit and parasitic estimates --------------------------------------
+#--- Unit and sizing inputs ---------------------------------------------
 
 set unit_side   5.4     ;# um, 45 fF unit sets kT/C and matching
 set area_ff     1.5     ;# fF/um2 of cap_cmim
 set edge_ff     0.04    ;# fF/um of cap_cmim perimeter
-set cp_share    0.3     ;# Cp1 and Cp2 budget, in units
-set cross_ff    0.2     ;# coupling across each bridge, budget with shields
-set top_ff      20.0    ;# top-plate routing over the array
-set line_ff     1.0     ;# bottom-plate line, per unit it reaches
-set dummies     36      ;# edge ring of a 10 x 10 placement
+set dummies     38      ;# edge ring of the 10 x 10 placement and two spare slots
+
+# Extracted figures of the drawn array in fF, per side, as the array
+# bench prints them at tt (signoff sim signoff/cdac.toml array --corner tt)
+# on the layout drawn from these same sizes. Extraction adds a fringe
+# from each top-plate edge to its own bottom plate, so a unit acts as
+# the kit value plus unit_fringe. A cross figure is all the capacitance
+# between the two plates of a bridge beside the drawn MIM, that fringe
+# included.
+set unit_fringe 0.63
+set cp1    {p 12.63  n 12.63}
+set cp2    {p 11.93  n 11.93}
+set cross1 {p  0.77  n  0.77}
+set cross2 {p  0.79  n  0.79}
 
 proc cap_ff {side} {
     global area_ff edge_ff
     return [expr {$area_ff * $side * $side + 4.0 * $edge_ff * $side}]
 }
 
-# Square cap_cmim side that gives a capacitance, on a 5 nm grid
-proc side_for {target} {
+# Width and length of a cap_cmim that give a capacitance, on a 10 nm
+# grid so that the plate centres stay on the 5 nm layout grid. The
+# length may exceed the width by one step, which halves the error.
+proc size_for {target} {
     global area_ff edge_ff
     set side [expr {(-4.0 * $edge_ff + sqrt(16.0 * $edge_ff * $edge_ff + 4.0 * $area_ff * $target)) / (2.0 * $area_ff)}]
-    return [expr {round($side / 0.005) * 0.005}]
+    set w [expr {floor($side / 0.01) * 0.01}]
+    set best {}
+    foreach l [list $w [expr {$w + 0.01}]] {
+        set error [expr {abs($area_ff * $w * $l + 2.0 * $edge_ff * ($w + $l) - $target)}]
+        if {$best eq "" || $error < [lindex $best 0]} { set best [list $error $w $l] }
+    }
+    return [lrange $best 1 2]
+}
+
+proc cap_of {size} {
+    global area_ff edge_ff
+    lassign $size w l
+    return [expr {$area_ff * $w * $l + 2.0 * $edge_ff * ($w + $l)}]
 }
 
 #--- Bridges ------------------------------------------------------------
 
-set unit_ff [cap_ff $unit_side]
-set cp1     [expr {$cp_share * $unit_ff}]
-set cp2     [expr {$cp_share * $unit_ff}]
-
 # Cb2 = (7 + Cp2)/7 Cu and Cb1 = (7 + Cp1 + (7 + Cp2)/8)/7 Cu. Coupling
 # that lies across a bridge adds to it, so the drawn plate is smaller
 # by that amount and the coupling is kept out of Cp1 and Cp2.
-set cb2_ff  [expr {(7.0 * $unit_ff + $cp2) / 7.0}]
-set cb1_ff  [expr {(7.0 * $unit_ff + $cp1 + (7.0 * $unit_ff + $cp2) / 8.0) / 7.0}]
-set cb1_side [side_for [expr {$cb1_ff - $cross_ff}]]
-set cb2_side [side_for [expr {$cb2_ff - $cross_ff}]]
+set unit_ff [cap_ff $unit_side]
+set cu      [expr {$unit_ff + $unit_fringe}]
+foreach side {p n} {
+    set node1 [dict get $cp1 $side]
+    set node2 [dict get $cp2 $side]
+    set cb2_ff($side) [expr {(7.0 * $cu + $node2) / 7.0}]
+    set cb1_ff($side) [expr {(7.0 * $cu + $node1 + (7.0 * $cu + $node2) / 8.0) / 7.0}]
+    set cb1_size($side) [size_for [expr {$cb1_ff($side) - [dict get $cross1 $side]}]]
+    set cb2_size($side) [size_for [expr {$cb2_ff($side) - [dict get $cross2 $side]}]]
+}
 
 #--- Netlist -------------------------------------------------------------
 
@@ -72,34 +97,33 @@ foreach side {p n} {
     puts $out ""
     puts $out "*--- Side $side [string repeat - 56]"
     puts $out ""
-    set count 0
     foreach {bit node units net} $sections {
         set plate [expr {$node eq "top" ? "top_$side" : "${node}_$side"}]
         puts $out "* bit $bit, [expr {$units}] of its units on $side$net"
         for {set i 0} {$i < $units} {incr i} {
             puts $out [format "xu%s%s_%d %-6s %-4s cap_cmim w=%.3fu l=%.3fu  ;* unit, %.1f fF" $side $net $i $plate $side$net $unit_side $unit_side $unit_ff]
-            incr count
         }
-        puts $out [format "cwire_%s%s %-6s vss %.2ff  ;* bottom-plate line" $side $net $side$net [expr {$units * $line_ff}]]
     }
     puts $out "* bridges, bottom plate toward the section below"
-    puts $out [format "xcb1%s top_%s mid_%s cap_cmim w=%.3fu l=%.3fu  ;* Cb1 %.2f fF less the coupling across it" $side $side $side $cb1_side $cb1_side $cb1_ff]
-    puts $out [format "xcb2%s mid_%s low_%s cap_cmim w=%.3fu l=%.3fu  ;* Cb2 %.2f fF less the coupling across it" $side $side $side $cb2_side $cb2_side $cb2_ff]
-    puts $out "* estimated wire loads"
-    puts $out [format "cwire_cp1%s  mid_%s vss   %.2ff  ;* Cp1 budget, 0.3 Cu" $side $side $cp1]
-    puts $out [format "cwire_cp2%s  low_%s vss   %.2ff  ;* Cp2 budget, 0.3 Cu" $side $side $cp2]
-    puts $out [format "cwire_x1%s   top_%s mid_%s %.2ff  ;* across Cb1, shielded routing" $side $side $side $cross_ff]
-    puts $out [format "cwire_x2%s   mid_%s low_%s %.2ff  ;* across Cb2, shielded routing" $side $side $side $cross_ff]
-    puts $out [format "cwire_top%s  top_%s vss   %.2ff  ;* top-plate routing over the array" $side $side $top_ff]
+    foreach {bridge upper lower} {1 top mid 2 mid low} {
+        set size   [set cb${bridge}_size($side)]
+        set target [set cb${bridge}_ff($side)]
+        set across [dict get [set cross$bridge] $side]
+        lassign $size w l
+        puts $out [format "xcb%d%s %s_%s %s_%s cap_cmim w=%.3fu l=%.3fu  ;* %.2f fF drawn, Cb%d %.2f fF less %.2f fF across it" \
+            $bridge $side $upper $side $lower $side $w $l [cap_of $size] $bridge $target $across]
+    }
 }
 puts $out ""
-puts $out "*--- Edge dummies [string repeat - 53]"
+puts $out "*--- Dummies [string repeat - 58]"
 puts $out ""
 for {set i 0} {$i < $dummies} {incr i} {
-    puts $out [format "xdummy%d vss vss cap_cmim w=%.3fu l=%.3fu  ;* edge ring, unit size" $i $unit_side $unit_side]
+    puts $out [format "xdummy%d vss vss cap_cmim w=%.3fu l=%.3fu  ;* ring or spare slot, unit size" $i $unit_side $unit_side]
 }
 puts $out ".ends cdac"
 close $out
 
-puts [format "unit %.2f fF, Cb1 %.2f fF (side %.3f um), Cb2 %.2f fF (side %.3f um)" \
-    $unit_ff $cb1_ff $cb1_side $cb2_ff $cb2_side]
+foreach side {p n} {
+    puts [format "side %s: unit %.2f fF, Cb1 %.2f fF (%.2f x %.2f um), Cb2 %.2f fF (%.2f x %.2f um)" \
+        $side $unit_ff $cb1_ff($side) {*}$cb1_size($side) $cb2_ff($side) {*}$cb2_size($side)]
+}
