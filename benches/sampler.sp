@@ -12,12 +12,13 @@ espsar sampler bench
 .param tread   = {tbit/2}
 .param lead    = 100n
 .param frames  = 64
-.param fin     = 2.408e6
+.param fin     = {1973/(4096*frame)}   $ bin 1973 of a 4096-point record
 .param vcm     = 0.6
 .param vpeak   = 0.4
 .param tedge   = 0.2n
 .param tstep   = 0.25n
 .param tstop   = {lead + (frames + 1)*frame}
+.param settle  = {lead/2}
 
 .csparam frame  = {frame}
 .csparam track  = {track}
@@ -26,6 +27,7 @@ espsar sampler bench
 .csparam frames = {frames}
 .csparam fin    = {fin}
 .csparam tstep  = {tstep}
+.csparam settle = {settle}
 
 *--- Supply ------------------------------------------------------------
 
@@ -84,52 +86,132 @@ xcmp   top_p top_n en strobe cmp cmp_b vdd 0 comparator
 
 *--- Analysis ----------------------------------------------------------
 
-.save v(src_p) v(src_n) v(vinp) v(vinn) v(top_p) v(top_n) v(vdd)
+.save v(src_p) v(src_n) v(vinp) v(vinn) v(top_p) v(top_n) v(vdd) v(trk) v(trk_b)
 +     v(xdut.gate_p) v(xdut.gate_n) v(xdut.boot_p) v(xdut.boot_n)
 +     v(xdut.base_p) v(xdut.base_n) v(xdut.ctl_p)  v(xdut.ctl_n)
-+     v(xdut.mid_p)  v(xdut.mid_n)
-+     v(xdut.late_b)
++     v(xdut.mid_p)  v(xdut.mid_n)  v(xdut.pull_p) v(xdut.pull_n)
++     v(xdut.late_b) v(xdut.trk_b_rc) v(xdut.trk_rc) v(xdut.boot_supply)
 
-.tran {tstep} {tstop}
+* The run starts from zero with uic. In hold the top plates and the
+* array's bridge nodes connect to nothing but capacitors and off devices,
+* so they have no operating point and ngspice only reached one through its
+* transient fallback. From zero they hold no charge, which is their ideal
+* state, and the 100 ns hold before the first track charges the boot
+* capacitors and settles every other node. The first frame is not scored.
+.tran {tstep} {tstop} uic
 
 .control
 run
 
 *--- Device stress -----------------------------------------------------
 
-* Boosted gate and boot nodes against every terminal they share a device
-* with, plus ctl, base and late_b against the rails their junctions face.
-* Gate to substrate is left out, as in every bootstrapped switch.
-let stress = 0
+* Every pair of terminals of every bootstrap device, from the end of the
+* power-up on. Gate to ground is left out: it is the switch's gate to
+* bulk, and the same node pair is the gate to bulk of xmin and xmfollow
+* and the drain to bulk of xmoff1. gate_bulk_v prints it.
+let window = time ge settle
+let trk = v(trk)
+let trkb = v(trk_b)
+let supply = v(vdd)
+let late = v(xdut.late_b)
+let delayed = v(xdut.trk_b_rc)
+let armed = v(xdut.trk_rc)
+let charge = v(xdut.boot_supply)
+let boost = 0
+let clock = 0
+let other = 0
 let lowest = 0
 foreach side p n
   let vin = v(vin$side)
+  let other_in = v(vinp) + v(vinn) - vin
+  let top = v(top_$side)
   let gate = v(xdut.gate_$side)
   let boot = v(xdut.boot_$side)
-  let pairs = vecmax(abs(gate - v(top_$side)))
-  let pairs = max(pairs, vecmax(abs(gate - vin)))
-  let pairs = max(pairs, vecmax(abs(gate - v(xdut.base_$side))))
-  let pairs = max(pairs, vecmax(abs(gate - v(xdut.ctl_$side))))
-  let pairs = max(pairs, vecmax(abs(gate - v(xdut.mid_$side))))
-  let pairs = max(pairs, vecmax(abs(gate - v(vdd))))
-  let pairs = max(pairs, vecmax(abs(gate - boot)))
-  let pairs = max(pairs, vecmax(abs(boot - v(xdut.ctl_$side))))
-  let pairs = max(pairs, vecmax(abs(boot - v(vdd))))
-  let pairs = max(pairs, vecmax(abs(boot - v(xdut.base_$side))))
+  let base = v(xdut.base_$side)
   let ctl = v(xdut.ctl_$side)
-  let pairs = max(pairs, vecmax(abs(ctl - v(vdd))))
-  let pairs = max(pairs, vecmax(abs(ctl)))
-  let pairs = max(pairs, vecmax(abs(v(xdut.base_$side))))
-  let stress = max(stress, pairs)
-  let lowest = min(lowest, vecmin(ctl))
-  let lowest = min(lowest, vecmin(v(xdut.base_$side)))
+  let mid = v(xdut.mid_$side)
+  let pull = v(xdut.pull_$side)
+
+  * boosted nodes: switch, xmin, xmtop, xmfollow, xmchg, xmoff1, boot capacitor
+  let boost = max(boost, vecmax(window*abs(gate - top)))
+  let boost = max(boost, vecmax(window*abs(gate - vin)))
+  let boost = max(boost, vecmax(window*abs(gate - base)))
+  let boost = max(boost, vecmax(window*abs(gate - ctl)))
+  let boost = max(boost, vecmax(window*abs(gate - boot)))
+  let boost = max(boost, vecmax(window*abs(gate - supply)))
+  let boost = max(boost, vecmax(window*abs(gate - mid)))
+  let boost = max(boost, vecmax(window*abs(gate - charge)))
+  let boost = max(boost, vecmax(window*abs(boot - ctl)))
+  let boost = max(boost, vecmax(window*abs(boot - charge)))
+  let boost = max(boost, vecmax(window*abs(boot - base)))
+
+  * clock pins: xmpre, xmkick, xmup, xmctl, xmoff2, xmrest, xmkeep, xmdrop
+  let clock = max(clock, vecmax(window*abs(trk - ctl)))
+  let clock = max(clock, vecmax(window*abs(trk - base)))
+  let clock = max(clock, vecmax(window*abs(trk - mid)))
+  let clock = max(clock, vecmax(window*abs(trkb - ctl)))
+  let clock = max(clock, vecmax(window*abs(trkb - base)))
+  let clock = max(clock, vecmax(window*abs(trkb - mid)))
+  let clock = max(clock, vecmax(window*abs(trkb - pull)))
+
+  * the rest: switch, dummy, xmin, xmpre, xmkick, xmfollow, xmctl, xmoff1, xmarm, xmoff2, xmrest, xmkeep, xmbase
+  let other = max(other, vecmax(window*abs(top - vin)))
+  let other = max(other, vecmax(window*abs(top)))
+  let other = max(other, vecmax(window*abs(vin)))
+  let other = max(other, vecmax(window*abs(other_in - top)))
+  let other = max(other, vecmax(window*abs(other_in)))
+  let other = max(other, vecmax(window*abs(base - vin)))
+  let other = max(other, vecmax(window*abs(base)))
+  let other = max(other, vecmax(window*abs(base - late)))
+  let other = max(other, vecmax(window*abs(ctl - base)))
+  let other = max(other, vecmax(window*abs(ctl)))
+  let other = max(other, vecmax(window*abs(ctl - delayed)))
+  let other = max(other, vecmax(window*abs(ctl - charge)))
+  let other = max(other, vecmax(window*abs(mid - supply)))
+  let other = max(other, vecmax(window*abs(mid)))
+  let other = max(other, vecmax(window*abs(mid - armed)))
+  let other = max(other, vecmax(window*abs(mid - pull)))
+  let other = max(other, vecmax(window*abs(mid - delayed)))
+  let other = max(other, vecmax(window*abs(mid - charge)))
+  let other = max(other, vecmax(window*abs(pull)))
+  let other = max(other, vecmax(window*abs(pull - armed)))
+
+  let lowest = min(lowest, vecmin(window*ctl))
+  let lowest = min(lowest, vecmin(window*base))
+  let lowest = min(lowest, vecmin(window*mid))
+  let lowest = min(lowest, vecmin(window*gate))
 end
-let late = v(xdut.late_b)
-let stress = max(stress, vecmax(abs(late)))
-let stress = max(stress, vecmax(abs(v(vdd) - late)))
-let lowest = min(lowest, vecmin(late))
+
+* shared: pin loads, delay filters, boot supply, xmctl, xmrest, xmkeep
+let clock = max(clock, vecmax(window*abs(trk)))
+let clock = max(clock, vecmax(window*abs(trk - supply)))
+let clock = max(clock, vecmax(window*abs(trk - trkb)))
+let clock = max(clock, vecmax(window*abs(trk - delayed)))
+let clock = max(clock, vecmax(window*abs(trk - armed)))
+let clock = max(clock, vecmax(window*abs(trk - charge)))
+let clock = max(clock, vecmax(window*abs(trkb)))
+let clock = max(clock, vecmax(window*abs(trkb - delayed)))
+let clock = max(clock, vecmax(window*abs(trkb - late)))
+let clock = max(clock, vecmax(window*abs(trkb - charge)))
+let other = max(other, vecmax(window*abs(delayed)))
+let other = max(other, vecmax(window*abs(delayed - charge)))
+let other = max(other, vecmax(window*abs(armed)))
+let other = max(other, vecmax(window*abs(late)))
+let other = max(other, vecmax(window*abs(charge)))
+let other = max(other, vecmax(window*abs(charge - supply)))
+let other = max(other, vecmax(window*abs(supply)))
+let lowest = min(lowest, vecmin(window*trk))
+let lowest = min(lowest, vecmin(window*trkb))
+let lowest = min(lowest, vecmin(window*late))
+let lowest = min(lowest, vecmin(window*delayed))
+let lowest = min(lowest, vecmin(window*armed))
+
+let stress = max(boost, max(clock, other))
 let gate_bulk = max(vecmax(v(xdut.gate_p)), vecmax(v(xdut.gate_n)))
 echo stress_v = $&stress
+echo stress_boost_v = $&boost
+echo stress_clock_v = $&clock
+echo stress_rest_v = $&other
 echo gate_bulk_v = $&gate_bulk
 echo node_min_v = $&lowest
 

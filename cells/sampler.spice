@@ -4,45 +4,72 @@
 
 .subckt sampler vinp vinn top_p top_n trk trk_b vdd vss
 
-*--- Late track complement ---------------------------------------------
+*--- Clock pin loads ---------------------------------------------------
 
-* late_b falls about 0.3 ns after trk rises, so the bottom plates stay
-* grounded while the gates charge. Only the DC-biased xmlate_r is long, so
-* the trk edges couple little into late_b and it stays inside the rails.
-xmlate_p  late_b trk    vdd    vdd    sg13_lv_pmos w=0.6u l=0.13u       ;* fast rise, xmdrop already pulls the bases at hold
-xmlate_n  late_b trk    late_s vss    sg13_lv_nmos w=0.3u l=0.13u       ;* minimum gate overlap to trk
-xmlate_r  late_s vdd    vss    vss    sg13_lv_nmos w=0.3u l=1.0u        ;* current limit that sets the slow fall
-xclate    late_b vss    cap_cmim w=2.5u l=2.5u                          ;* 10 fF, swamps the xmbase drain coupling
-cwire_late    late_b vss 1f   ;* to both bottom-plate switches
-cwire_late_s  late_s vss 1f   ;* between the stacked devices
+* The clock inverters overshoot their rails by up to 28 mV at 1.32 V from
+* their own Miller coupling, and every gate on trk or trk_b sees that to
+* its bulk. These loads hold the resting levels of both pins about 20 mV
+* inside the rails, at a cost of about 47 uW at tt.
+xrpins      trk_b  trk    vss    rppd w=0.5u l=77u b=0                  ;* 40 kohm, about 30 uA from the high pin to the low one
+xmtrk_sink  trk    vdd    vss    vss    sg13_lv_nmos w=0.3u l=1.0u      ;* with xrpins, trk 54 to 60 mV below vdd in track against 28 mV of overshoot
+
+*--- Delayed clocks ----------------------------------------------------
+
+* RC copies of the pins rest where the pins rest and carry none of their
+* edges' overshoot.
+xrdelay     trk_b  trk_b_rc vss  rppd w=0.5u l=40u b=0                  ;* 21 kohm, trk_b_rc crosses mid-rail 0.4 to 0.6 ns after trk_b
+xcdelay     trk_b_rc vss  cap_cmim w=3.0u l=3.0u                        ;* 14 fF, with the xmrest gates and ctl loads
+xrlate      trk_b  late_b   vss  rppd w=0.5u l=40u b=0                  ;* 21 kohm, late_b holds the bases for 1.0 to 1.5 ns of track
+xclate      late_b vss    cap_cmim w=5.0u l=5.0u                        ;* 38 fF, swamps the drain coupling of both xmbase
+xrtrk       trk    trk_rc   vss  rppd w=0.5u l=120u b=0                 ;* 62 kohm, trk_rc stays above mid-rail 0.7 to 1.2 ns into hold
+xctrk       trk_rc vss    cap_cmim w=3.0u l=3.0u                        ;* 14 fF, with the xmarm gates
+cwire_delay trk_b_rc vss 1f   ;* to both xmrest and ctl pull-ups
+cwire_late  late_b   vss 1f   ;* to both bottom-plate switches
+cwire_arm   trk_rc   vss 1f   ;* to both xmarm
+
+*--- Boot supply -------------------------------------------------------
+
+* The boot capacitors charge from boot_supply, 4 to 9 mV below vdd, so
+* their own voltage stays under 1.32 V against the charge that clock edges
+* pump into them.
+xrsupply    vdd    boot_supply vss rppd w=0.5u l=19u b=0                ;* 10 kohm, recharges both boot capacitors in about 4 ns
+xmsupply    boot_supply vdd vss vss  sg13_lv_nmos w=0.15u l=40u         ;* under 1 uA, sets the drop across xrsupply
+xcsupply    boot_supply vss cap_cmim w=5.0u l=5.0u                      ;* 38 fF, absorbs the xmchg gate coupling at track start
+cwire_supply boot_supply vss 1f   ;* to both xmchg, xmctl and xmkeep
 
 *--- Side p ------------------------------------------------------------
 
-* At hold xmdrop grounds the bottom plate together with the cascoded
-* pull-down, so gate_p falls to the vdd level through xmtop before mid_p
-* collapses. xmoff1 then never holds more than vdd.
+* In hold xmrest_p rests gate_p and mid_p on trk, above ground. At track
+* start trk rises while xmrest_p is still on, so both are lifted before it
+* lets go, and xmkeep_p then parks mid_p on trk. The fast pull-down through
+* xmarm_p and xmoff2_p is armed only for the first ns of hold, so the
+* falling trk_b at track start does not kick mid_p below ground.
 
 * switch and dummy
-xmsw_p    top_p  gate_p vinp   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* minimum length for Ron, two fingers to halve gate resistance
-xmdum_p   vinn   vss    top_p  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* copies the switch Cds from vinn, so feedthrough is common mode
+xmsw_p     top_p  gate_p vinp   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* minimum length for Ron, two fingers to halve gate resistance
+xmdum_p    vinn   vss    top_p  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* copies the switch Cds from vinn, so feedthrough is common mode
 
 * boot capacitor
-xcboot_p  boot_p base_p cap_cmim w=11.5u l=11.5u                        ;* 200 fF, keeps Vgs above 0.9 V against about 25 fF on gate_p
+xcboot_p   boot_p base_p cap_cmim w=11.5u l=11.5u                        ;* 200 fF, keeps Vgs above 0.9 V against about 25 fF on gate_p
 
 * track path
-xmin_p    base_p gate_p vinp   vss    sg13_lv_nmos w=0.3u l=1.0u        ;* slower than the top plate, so gate_p - top_p stays under vdd at turn-on
-xmtop_p   gate_p ctl_p  boot_p boot_p sg13_lv_pmos w=2.0u l=0.13u       ;* charges about 25 fF of switch gate in 0.1 ns
-xmkick_p  ctl_p  trk    base_p vss    sg13_lv_nmos w=0.5u l=0.13u       ;* starts xmtop_p while base_p is still at ground
-xmfollow_p ctl_p gate_p base_p vss    sg13_lv_nmos w=0.5u l=0.13u       ;* keeps ctl_p on base_p above vdd - Vth
+xmin_p     base_p gate_p vinp   vss    sg13_lv_nmos w=0.3u l=1.0u        ;* slower than the top plate, so gate_p - top_p stays under vdd at turn-on
+xmtop_p    gate_p ctl_p  boot_p boot_p sg13_lv_pmos w=3.0u l=0.13u       ;* gate_p follows boot_p down while xmdrop_p drops base_p
+xmpre_p    ctl_p  trk_b  base_p ctl_p  sg13_lv_pmos w=0.5u l=0.13u       ;* pulls ctl_p down before trk rises, well on ctl_p since base_p dips below ground
+xmkick_p   ctl_p  trk    base_p vss    sg13_lv_nmos w=0.3u l=0.13u       ;* starts xmtop_p while base_p is still at ground, no faster than xmbase_p can sink
+xmfollow_p ctl_p  gate_p base_p vss    sg13_lv_nmos w=0.5u l=0.13u       ;* keeps ctl_p on base_p above vdd - Vth
 
 * hold path
-xmchg_p   vdd    gate_p boot_p boot_p sg13_lv_pmos w=1.0u l=0.13u       ;* recharges the boot capacitor, 162 ns available
-xmctl_p   ctl_p  trk    vdd    vdd    sg13_lv_pmos w=0.3u l=0.26u       ;* holds xmtop_p off, weak against xmkick_p while trk rises
-xmoff1_p  gate_p vdd    mid_p  vss    sg13_lv_nmos w=2.0u l=0.13u       ;* cascode, keeps boosted gate_p off xmoff2_p
-xmoff2_p  mid_p  trk_b  vss    vss    sg13_lv_nmos w=1.0u l=0.13u       ;* half of xmoff1_p, so mid_p falls no faster than xmdrop_p lowers gate_p
-xmkeep_p  mid_p  trk_b  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u       ;* parks mid_p at vdd in track, so xmoff1_p holds under 1.32 V
-xmbase_p  base_p late_b vss    vss    sg13_lv_nmos w=2.0u l=0.13u       ;* sinks the gate charging current, 30 fC in 0.1 ns
-xmdrop_p  base_p trk_b  vss    vss    sg13_lv_nmos w=3.0u l=0.13u       ;* drops gate_p by vinp through the boot capacitor before mid_p falls
+xmchg_p    boot_supply gate_p boot_p boot_p sg13_lv_pmos w=0.15u l=0.13u ;* minimum, 162 ns to recharge and least coupling into boot_supply
+xmup_p     trk_b  trk_b  ctl_p  vss    sg13_lv_nmos w=0.3u l=0.13u       ;* lifts ctl_p off base_p as the hold starts
+xmctl_p    ctl_p  trk    trk_b_rc boot_supply sg13_lv_pmos w=0.3u l=0.26u ;* holds xmtop_p off at trk_b's level, weak against xmkick_p while trk rises
+xmoff1_p   gate_p vdd    mid_p  vss    sg13_lv_nmos w=2.0u l=0.13u       ;* cascode, keeps boosted gate_p off the devices below
+xmarm_p    mid_p  trk_rc pull_p vss    sg13_lv_nmos w=2.0u l=0.13u       ;* with xmoff2_p acts as one 1 um device, as fast as THD needs
+xmoff2_p   pull_p trk_b  vss    vss    sg13_lv_nmos w=2.0u l=0.13u       ;* as xmarm_p
+xmrest_p   mid_p  trk_b_rc trk  vss    sg13_lv_nmos w=1.0u l=0.13u       ;* holds gate_p on trk in hold against the kicks of ctl_p and trk_b
+xmkeep_p   mid_p  trk_b  trk    boot_supply sg13_lv_pmos w=0.15u l=0.13u ;* minimum, parks mid_p on trk in track, larger kicks it past vdd at hold start
+xmbase_p   base_p late_b vss    vss    sg13_lv_nmos w=8.0u l=0.13u       ;* sinks the gate charging current with base_p within 20 mV of ground
+xmdrop_p   base_p trk_b  vss    vss    sg13_lv_nmos w=3.0u l=0.13u       ;* drops gate_p by vinp ahead of mid_p, slow enough for gate_p to follow
 
 cwire_gate_p  gate_p vss 2f   ;* gate route from the bootstrap to both switches
 cwire_boot_p  boot_p vss 1f   ;* boot capacitor top plate to xmtop_p and xmchg_p
@@ -51,23 +78,27 @@ cwire_in_p    vinp   vss 3f   ;* input pin to switch, dummy and xmin_p
 
 *--- Side n ------------------------------------------------------------
 
-xmsw_n    top_n  gate_n vinn   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* mirror of side p
-xmdum_n   vinp   vss    top_n  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2
+xmsw_n     top_n  gate_n vinn   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* mirror of side p
+xmdum_n    vinp   vss    top_n  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2
 
-xcboot_n  boot_n base_n cap_cmim w=11.5u l=11.5u
+xcboot_n   boot_n base_n cap_cmim w=11.5u l=11.5u
 
-xmin_n    base_n gate_n vinn   vss    sg13_lv_nmos w=0.3u l=1.0u
-xmtop_n   gate_n ctl_n  boot_n boot_n sg13_lv_pmos w=2.0u l=0.13u
-xmkick_n  ctl_n  trk    base_n vss    sg13_lv_nmos w=0.5u l=0.13u
-xmfollow_n ctl_n gate_n base_n vss    sg13_lv_nmos w=0.5u l=0.13u
+xmin_n     base_n gate_n vinn   vss    sg13_lv_nmos w=0.3u l=1.0u
+xmtop_n    gate_n ctl_n  boot_n boot_n sg13_lv_pmos w=3.0u l=0.13u
+xmpre_n    ctl_n  trk_b  base_n ctl_n  sg13_lv_pmos w=0.5u l=0.13u
+xmkick_n   ctl_n  trk    base_n vss    sg13_lv_nmos w=0.3u l=0.13u
+xmfollow_n ctl_n  gate_n base_n vss    sg13_lv_nmos w=0.5u l=0.13u
 
-xmchg_n   vdd    gate_n boot_n boot_n sg13_lv_pmos w=1.0u l=0.13u
-xmctl_n   ctl_n  trk    vdd    vdd    sg13_lv_pmos w=0.3u l=0.26u
-xmoff1_n  gate_n vdd    mid_n  vss    sg13_lv_nmos w=2.0u l=0.13u
-xmoff2_n  mid_n  trk_b  vss    vss    sg13_lv_nmos w=1.0u l=0.13u
-xmkeep_n  mid_n  trk_b  vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
-xmbase_n  base_n late_b vss    vss    sg13_lv_nmos w=2.0u l=0.13u
-xmdrop_n  base_n trk_b  vss    vss    sg13_lv_nmos w=3.0u l=0.13u
+xmchg_n    boot_supply gate_n boot_n boot_n sg13_lv_pmos w=0.15u l=0.13u
+xmup_n     trk_b  trk_b  ctl_n  vss    sg13_lv_nmos w=0.3u l=0.13u
+xmctl_n    ctl_n  trk    trk_b_rc boot_supply sg13_lv_pmos w=0.3u l=0.26u
+xmoff1_n   gate_n vdd    mid_n  vss    sg13_lv_nmos w=2.0u l=0.13u
+xmarm_n    mid_n  trk_rc pull_n vss    sg13_lv_nmos w=2.0u l=0.13u
+xmoff2_n   pull_n trk_b  vss    vss    sg13_lv_nmos w=2.0u l=0.13u
+xmrest_n   mid_n  trk_b_rc trk  vss    sg13_lv_nmos w=1.0u l=0.13u
+xmkeep_n   mid_n  trk_b  trk    boot_supply sg13_lv_pmos w=0.15u l=0.13u
+xmbase_n   base_n late_b vss    vss    sg13_lv_nmos w=8.0u l=0.13u
+xmdrop_n   base_n trk_b  vss    vss    sg13_lv_nmos w=3.0u l=0.13u
 
 cwire_gate_n  gate_n vss 2f   ;* as side p
 cwire_boot_n  boot_n vss 1f   ;* as side p
