@@ -53,7 +53,7 @@ cload_n  cmp_b    0        4f
 let tclk    = 12.5e-9
 let t_read  = 13*tclk - 0.1e-9
 let t_top   = 12.5*tclk - 0.05e-9
-let step    = 0.00107
+let step    = 0.00095    $ 5 % under 1 mV, for the offset search residue and kickback
 
 * Vectors made before the first analysis sit in the constant plot and
 * outlive every reset, so all that crosses a reset is declared here.
@@ -118,11 +118,13 @@ let x_base = x_mid - step
 
 *--- Alternating decisions --------------------------------------------
 
-* Two frames at the converter timing. The input lies 1 mV above and
-* below the offset by turns, so every decision follows one of the
-* other sign, and the first of each frame comes 5 ns after en.
+* Two frames at the converter timing. The input lies 1 mV below the
+* offset and then 2 step a above it by turns, where a is the top-plate
+* share of a bottom-plate step and is under 1, so both overdrives stay
+* within 1 mV. Every decision follows one of the other sign, and the
+* first of each frame comes 5 ns after en.
 alterparam vos = $&x_base
-let amp_value = 2*step
+let amp_value = step
 alterparam amp = $&amp_value
 reset
 save v(top_p) v(top_n) v(cmp) v(strobe) v(vdd) v(xdut.amp_p) v(xdut.amp_n) v(xdut.tail) i(vsupply) @n.xdut.xtail.nsg13_lv_nmos[ids]
@@ -132,6 +134,7 @@ let delay_rise = 0
 let delay_fall = 0
 let errors     = 0
 let overdrive  = 1
+let overdrive_max = 0
 let n = 1
 while n <= 20
   if n <= 10
@@ -148,6 +151,9 @@ while n <= 20
   let drive = top_p_s - top_n_s - offset
   if abs(drive) < overdrive
     let overdrive = abs(drive)
+  end
+  if abs(drive) > overdrive_max
+    let overdrive_max = abs(drive)
   end
   if n - 2*floor(n/2) = 1
     if cmp_r < vhalf
@@ -222,11 +228,12 @@ let delay_rise_ns = 1e9*delay_rise
 let delay_fall_ns = 1e9*delay_fall
 let offset_mv     = 1e3*offset
 let overdrive_mv  = 1e3*overdrive
+let overdrive_max_mv = 1e3*overdrive_max
 let tail_ua       = 1e6*tail
 let idd_on_ua     = 1e6*idd_on
 let idd_off_ua    = 1e6*idd_off
 let power_uw      = 1e6*idd_frame*v(vdd)[0]
-print delay_ns delay_rise_ns delay_fall_ns offset_mv overdrive_mv gain tau_ns tail_ua tail_v amp_cm_v idd_on_ua idd_off_ua power_uw
+print delay_ns delay_rise_ns delay_fall_ns offset_mv overdrive_mv overdrive_max_mv gain tau_ns tail_ua tail_v amp_cm_v idd_on_ua idd_off_ua power_uw
 .endc
 
 .end

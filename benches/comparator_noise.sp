@@ -55,6 +55,13 @@ let rppd_noise_ratio = 0
 let rppd_kohm = 0
 let tau_ac_ns = 0
 let noise_mv = 0
+let load_p   = 0
+let load_n   = 0
+let bias_a   = 0
+let bias_b   = 0
+let load_noise_mv  = 0
+let bias_noise_mv  = 0
+let resistor_share = 0
 let cin_ff   = 0
 
 * rppd against a plain resistor
@@ -79,8 +86,20 @@ let tau_ac_ns = 1e9/(2*pi*f_corner)
 * The output noise is integrated from one FFT bin of the 4096-point
 * record to far above the preamp pole, and referred to the input by the
 * low-frequency gain.
-noise v(xdut.amp_p, xdut.amp_n) vin dec 20 1k 100g
+noise v(xdut.amp_p, xdut.amp_n) vin dec 20 1k 100g 1000
 let noise_mv = 1e3*onoise_total/gain_dc
+
+* Resistor share
+* The summary count makes ngspice keep each device's integrated noise.
+* The r3_cmc totals carry a trailing space in their names, hence the
+* quotes. A silent resistor model reads zero here.
+let load_p = "onoise_total_n.xdut.xload_p.nr1 "
+let load_n = "onoise_total_n.xdut.xload_n.nr1 "
+let bias_a = "onoise_total_n.xdut.xrbias_a.nr1 "
+let bias_b = "onoise_total_n.xdut.xrbias_b.nr1 "
+let load_noise_mv  = 1e3*sqrt(load_p^2 + load_n^2)/gain_dc
+let bias_noise_mv  = 1e3*sqrt(bias_a^2 + bias_b^2)/gain_dc
+let resistor_share = (load_p^2 + load_n^2 + bias_a^2 + bias_b^2)/onoise_total^2
 
 * Input capacitance
 * The top plates are driven in antiphase, as the DAC moves them, so the
@@ -91,7 +110,7 @@ alter vref acphase=180
 ac lin 1 $&f_cin $&f_cin
 let cin_ff = 1e15*abs(imag(i(vin)))/(2*pi*f_cin)/0.5
 
-print rppd_noise_ratio rppd_kohm noise_mv gain_dc tau_ac_ns cin_ff
+print rppd_noise_ratio rppd_kohm noise_mv load_noise_mv bias_noise_mv resistor_share gain_dc tau_ac_ns cin_ff
 .endc
 
 .end

@@ -10,14 +10,14 @@ espsar power bench
 
 .param period = 12.5n
 .param frame  = {16*period}
-.param fin    = 2.408e6     $ bin 1973 of 4096 at 5 MS/s
-.param amp    = 0.4         $ 1.6 Vpp differential
+.param fin    = {1973/4096/frame}   $ bin 1973 of a 4096-point record at the frame rate
+.param peak   = 0.4                 $ per side, so 1.6 Vpp differential
 
 *--- Supplies, references and a full-scale sine ------------------------------
 
 .include board.spice
-vinp   inp_s 0 sin(0.6 {amp/2} {fin})
-vinn   inn_s 0 sin(0.6 {-amp/2} {fin})
+vinp   inp_s 0 sin(0.6 {peak} {fin})
+vinn   inn_s 0 sin(0.6 {-peak} {fin})
 rinp   inp_s vinp 100
 rinn   inn_s vinn 100
 
@@ -40,6 +40,9 @@ xdut   vinp vinn vrefp vrefn clk rst_n
 .control
 set wr_singlescale
 tran 0.1n 1.04u uic
+let source_diff = v(inp_s) - v(inn_s)
+let input_vpp = vecmax(source_diff) - vecmin(source_diff)
+print input_vpp
 linearize v(clk) v(vdd) v(refp_s) v(refn_s) i(vdd) i(vrefp) i(vrefn)
 let supply = -i(vdd)
 let refp = -i(vrefp)

@@ -1,6 +1,6 @@
 espsar ramp bench
 *----------------------------------------------------------------------
-* ramp.sp  Eight conversions of a slow differential ramp
+* ramp.sp  Conversions of a slow differential ramp
 *----------------------------------------------------------------------
 * measure/ramp_bench.py fills in the $ names and runs this deck.
 
@@ -15,10 +15,11 @@ espsar ramp bench
 .param period = 12.5n
 .param frame  = {16*period}
 .param first  = $FIRST        $ nominal sampling instant of the first scored frame
-.param frames = 8
+.param frames = $FRAMES
 .param vcm    = 0.6
-.param span   = 0.72           $ 90 % of 1.6 Vpp on either side
-.param slope  = {2*span/((frames-1)*frame)}
+.param low    = $LOW           $ first scored input, differential
+.param high   = $HIGH          $ last scored input
+.param slope  = {(high-low)/((frames-1)*frame)}
 .param stop   = {first+frames*frame}
 
 *--- Supplies and references ----------------------------------------------
@@ -27,8 +28,8 @@ espsar ramp bench
 
 *--- Ramp input, 100 ohm per side --------------------------------------------
 
-vinp   inp_s 0 pwl(0 {vcm-span/2-slope*first/2} {stop} {vcm-span/2+slope*(stop-first)/2})
-vinn   inn_s 0 pwl(0 {vcm+span/2+slope*first/2} {stop} {vcm+span/2-slope*(stop-first)/2})
+vinp   inp_s 0 pwl(0 {vcm+(low-slope*first)/2} {stop} {vcm+(low+slope*(stop-first))/2})
+vinn   inn_s 0 pwl(0 {vcm-(low-slope*first)/2} {stop} {vcm-(low+slope*(stop-first))/2})
 rinp   inp_s vinp 100
 rinn   inn_s vinn 100
 

@@ -10,9 +10,10 @@ espsar settle bench
 .param period = 12.5n
 .param tco    = 0.43n      $ slow-corner clock-to-output of the logic, as in rtl/sar_logic.spice
 .param edge   = 60p
-.param edge3  = {5n+3*period}
-.param edge4  = {5n+4*period}
-.param edge5  = {5n+5*period}
+.param t0     = 100n       $ power-up hold, which charges the boot capacitors
+.param edge3  = {t0+5n+3*period}
+.param edge4  = {t0+5n+4*period}
+.param edge5  = {t0+5n+5*period}
 .param vcm    = 0.6
 .param vdiff  = -0.431     $ leaves a residue near zero after the MSB transition
 
@@ -32,16 +33,19 @@ rinn   inn_s vinn 100
 * The clock stays high after edge 4, so no strobe kicks the preamplifier
 * while it settles. The strobe of cycle 3 gives the strobe delay.
 vclk   clk_s 0 pwl(0 0
-+ {5n-0.1n} 0 {5n+0.1n} {vdd} {5n+period/2-0.1n} {vdd} {5n+period/2+0.1n} 0
-+ {5n+period-0.1n} 0 {5n+period+0.1n} {vdd} {5n+1.5*period-0.1n} {vdd} {5n+1.5*period+0.1n} 0
-+ {5n+2*period-0.1n} 0 {5n+2*period+0.1n} {vdd} {5n+2.5*period-0.1n} {vdd} {5n+2.5*period+0.1n} 0
-+ {5n+3*period-0.1n} 0 {5n+3*period+0.1n} {vdd} {5n+3.5*period-0.1n} {vdd} {5n+3.5*period+0.1n} 0
-+ {5n+4*period-0.1n} 0 {5n+4*period+0.1n} {vdd})
++ {t0+5n-0.1n} 0 {t0+5n+0.1n} {vdd} {t0+5n+period/2-0.1n} {vdd} {t0+5n+period/2+0.1n} 0
++ {t0+5n+period-0.1n} 0 {t0+5n+period+0.1n} {vdd} {t0+5n+1.5*period-0.1n} {vdd} {t0+5n+1.5*period+0.1n} 0
++ {t0+5n+2*period-0.1n} 0 {t0+5n+2*period+0.1n} {vdd} {t0+5n+2.5*period-0.1n} {vdd} {t0+5n+2.5*period+0.1n} 0
++ {t0+5n+3*period-0.1n} 0 {t0+5n+3*period+0.1n} {vdd} {t0+5n+3.5*period-0.1n} {vdd} {t0+5n+3.5*period+0.1n} 0
++ {t0+5n+4*period-0.1n} 0 {t0+5n+4*period+0.1n} {vdd})
 rclk   clk_s clk 50
 
 *--- Logic outputs: track ends at edge 3, MSB cleared and bit 8 set at edge 4 ---
 
-vtrk   l_trk 0 pwl(0 {vdd} {edge3+tco} {vdd} {edge3+tco+edge} 0)
+* The operating point is taken in track, where the top plates follow the
+* input. A hold from 4 ns to t0 then charges the boot capacitors, which
+* only recharge in hold, before the track that is measured.
+vtrk   l_trk 0 pwl(0 {vdd} 4n {vdd} {4n+edge} 0 {t0} 0 {t0+edge} {vdd} {edge3+tco} {vdd} {edge3+tco+edge} 0)
 vdec   l_dec 0 pwl(0 0 {edge3+tco} 0 {edge3+tco+edge} {vdd})
 vdac9  l_dac9 0 pwl(0 {vdd} {edge4+tco} {vdd} {edge4+tco+edge} 0)
 vdac8  l_dac8 0 pwl(0 0 {edge4+tco} 0 {edge4+tco+edge} {vdd})
@@ -61,7 +65,7 @@ xdut   vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 
 *--- Run ------------------------------------------------------------------------
 
-.tran 10p 82n
+.tran 10p 182n
 .meas tran strobe3 when v(xdut.strobe)={vdd/2} rise=1 from={edge3}
 
 .control

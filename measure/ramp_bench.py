@@ -2,6 +2,7 @@
 # ramp_bench.py  Runs the ramp deck and scores its codes
 #----------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import resource
@@ -14,16 +15,16 @@ DECK = Path("benches/ramp.sp")
 FIRST = 255.8e-9          # sampling instant of the first scored frame, from the logic timing
 FRAME = 200e-9
 RESET = 21.2e-9           # reset release in the deck; the supply comes up before it
-FRAMES = 8
 OPTIONS = "reltol=1e-4 method=gear"
 COLUMNS = 14              # time, input, track, valid and ten data bits
 
 
-def run_deck(folder):
-    stop = FIRST + (FRAMES - 1) * FRAME + 160e-9      # last code read, next sample not yet taken
+def run_deck(folder, frames, low, high):
+    stop = FIRST + (frames - 1) * FRAME + 160e-9      # last code read, next sample not yet taken
     words = {
         "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT": str(Path.cwd()), "OPTIONS": OPTIONS, "FIRST": f"{FIRST:.6g}", "STOP": f"{stop:.6g}",
+        "FRAMES": str(frames), "LOW": f"{low:.6g}", "HIGH": f"{high:.6g}",
     }
     text = re.sub(r"\$(\w+)", lambda match: words.get(match[1], match[0]), DECK.read_text())
     deck = folder / "ramp.sp"
@@ -39,17 +40,23 @@ def run_deck(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--frames", type=int, default=8)
+    parser.add_argument("--low", type=float, default=-0.72, help="first input, V differential")
+    parser.add_argument("--high", type=float, default=0.72, help="last input")
+    arguments = parser.parse_args()
+    frames = arguments.frames
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = records.columns(run_deck(folder), COLUMNS, least_rows=1000)
+    data = records.columns(run_deck(folder, frames, arguments.low, arguments.high), COLUMNS, least_rows=1000)
     time, vin, trk, valid, bits = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4:].T
     instants, inputs = conversion.sampled_inputs(time, vin, trk, vdd)
     after_reset = instants > RESET
     instants, inputs = instants[after_reset], inputs[after_reset]
     code_times, code_values = conversion.codes(time, valid, bits, vdd)
     inputs, codes = conversion.paired(instants, inputs, code_times, code_values, FRAME)
-    if len(codes) != FRAMES:
-        raise records.RecordError(f"{len(codes)} scored conversions, not {FRAMES}")
+    if len(codes) != frames:
+        raise records.RecordError(f"{len(codes)} scored conversions, not {frames}")
     worst, slope = linearity.worst_error(inputs, codes)
     errors, _ = linearity.endpoint_errors(inputs, codes)
     for index, (vin_d, code, error) in enumerate(zip(inputs, codes, errors)):
