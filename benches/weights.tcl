@@ -17,12 +17,23 @@ set edge     60e-12
 set frame    [expr {$track + $hold}]
 set settle   14e-9      ;# from the toggle to the second reading
 
+# A code boundary of the top bits is also stepped as a conversion takes
+# it. From code 512, 768 or 640, the bit is cleared and every bit below
+# set, so the top plates move by one LSB about zero. The single steps of
+# bits 9 to 7 cross 0.1 to 0.4 V and read the voltage dependence of the
+# top-plate load into the weight.
+set boundaries {9 8 7}
+
 # frame inputs: a warm-up frame that charges the boot capacitors, two for
-# gain, then bits 9 down to 0
+# gain, bits 9 down to 0, then the boundaries
 set inputs [list $vdiff $vdiff [expr {-$vdiff}]]
 foreach bit {9 8 7 6 5 4 3 2 1 0} {
     set half [expr {pow(2, $bit) * $lsb_in / 2}]
     lappend inputs [expr {$bit == 9 ? -$half : $half}]
+}
+foreach bit $boundaries {
+    set below [expr {$bit == 9 ? 0 : pow(2, $bit)}]
+    lappend inputs [expr {($below - 0.5) * $lsb_in}]
 }
 
 proc t {value} { return [format %.4gn [expr {$value * 1e9}]] }
@@ -83,13 +94,34 @@ for {set k 0} {$k < [llength $inputs]} {incr k} {
 }
 puts $out "vdec   l_dec 0 pwl($points)"
 puts $out "* bit 9 is cleared from mid code, every other bit is set"
+proc level {high} { return [expr {$high ? "{vdd}" : "0"}] }
+proc move {points time from to} {
+    global edge
+    upvar $points text
+    append text " [t $time] [level $from] [t [expr {$time + $edge}]] [level $to]"
+}
 foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    set rest [expr {$bit == 9}]
     set k [expr {12 - $bit}]
     set toggle [expr {$k * $frame + $track + 8e-9}]
     set back [expr {($k + 1) * $frame - 0.5e-9}]
-    set from [expr {$bit == 9 ? "{vdd}" : "0"}]
-    set to [expr {$bit == 9 ? "0" : "{vdd}"}]
-    puts $out "vdac$bit  l_dac$bit 0 pwl(0 $from [t $toggle] $from [t [expr {$toggle + $edge}]] $to [t $back] $to [t [expr {$back + $edge}]] $from)"
+    set points "0 [level $rest]"
+    move points $toggle $rest [expr {!$rest}]
+    move points $back [expr {!$rest}] $rest
+    foreach boundary $boundaries {
+        set k [expr {13 + 9 - $boundary}]
+        set preset [expr {$k * $frame + $track + 2e-9}]
+        set toggle [expr {$k * $frame + $track + 8e-9}]
+        set back [expr {($k + 1) * $frame - 0.5e-9}]
+        if {$bit == $boundary && $bit != 9} {
+            move points $preset 0 1
+            move points $toggle 1 0
+        } elseif {$bit == $boundary || $bit < $boundary} {
+            move points $toggle $rest [expr {!$rest}]
+            move points $back [expr {!$rest}] $rest
+        }
+    }
+    puts $out "vdac$bit  l_dac$bit 0 pwl($points)"
 }
 puts $out ""
 puts $out "*--- Converter without its logic [string repeat - 38]"
@@ -112,6 +144,12 @@ foreach bit {9 8 7 6 5 4 3 2 1 0} {
     set toggle [expr {$k * $frame + $track + 8e-9}]
     puts $out ".meas tran before$bit find $diff at=[t [expr {$toggle - 0.2e-9}]]"
     puts $out ".meas tran after$bit  find $diff at=[t [expr {$toggle + $settle}]]"
+}
+foreach bit $boundaries {
+    set k [expr {13 + 9 - $bit}]
+    set toggle [expr {$k * $frame + $track + 8e-9}]
+    puts $out ".meas tran before_boundary$bit find $diff at=[t [expr {$toggle - 0.2e-9}]]"
+    puts $out ".meas tran after_boundary$bit  find $diff at=[t [expr {$toggle + $settle}]]"
 }
 puts $out ""
 puts $out ".end"

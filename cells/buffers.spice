@@ -48,44 +48,44 @@ xmngrp4      trkg     trkg_b   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 *--- DAC bits ---------------------------------------------------------
 
 * dn is the code inverted for the N side, dp the code for the P side
-xmpdn9       dn9      l_dac9   vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn9       dn9      l_dac9   vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmpdp9       dp9      dn9      vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp9       dp9      dn9      vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmpdn8       dn8      l_dac8   vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn8       dn8      l_dac8   vss vss sg13_lv_nmos w=0.70u l=0.13u ng=1
-xmpdp8       dp8      dn8      vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp8       dp8      dn8      vss vss sg13_lv_nmos w=0.70u l=0.13u ng=1
-xmpdn7       dn7      l_dac7   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn7       dn7      l_dac7   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp7       dp7      dn7      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp7       dp7      dn7      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn6       dn6      l_dac6   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn6       dn6      l_dac6   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp6       dp6      dn6      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp6       dp6      dn6      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn5       dn5      l_dac5   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn5       dn5      l_dac5   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp5       dp5      dn5      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp5       dp5      dn5      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn4       dn4      l_dac4   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn4       dn4      l_dac4   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp4       dp4      dn4      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp4       dp4      dn4      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn3       dn3      l_dac3   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn3       dn3      l_dac3   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp3       dp3      dn3      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp3       dp3      dn3      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn2       dn2      l_dac2   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn2       dn2      l_dac2   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp2       dp2      dn2      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp2       dp2      dn2      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn1       dn1      l_dac1   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn1       dn1      l_dac1   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp1       dp1      dn1      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp1       dp1      dn1      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdn0       dn0      l_dac0   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
-xmndn0       dn0      l_dac0   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmpdp0       dp0      dn0      vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp0       dp0      dn0      vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xmpdn9       dn9      l_dac9   vdd vdd sg13_lv_pmos w=3.60u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn9       dn9      l_dac9   vss vss sg13_lv_nmos w=1.50u l=0.13u ng=1
+xmpdp9       dp9      dn9      vdd vdd sg13_lv_pmos w=3.60u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp9       dp9      dn9      vss vss sg13_lv_nmos w=1.50u l=0.13u ng=1
+xmpdn8       dn8      l_dac8   vdd vdd sg13_lv_pmos w=2.52u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn8       dn8      l_dac8   vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1
+xmpdp8       dp8      dn8      vdd vdd sg13_lv_pmos w=2.52u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp8       dp8      dn8      vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1
+xmpdn7       dn7      l_dac7   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn7       dn7      l_dac7   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp7       dp7      dn7      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp7       dp7      dn7      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn6       dn6      l_dac6   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn6       dn6      l_dac6   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp6       dp6      dn6      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp6       dp6      dn6      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn5       dn5      l_dac5   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn5       dn5      l_dac5   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp5       dp5      dn5      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp5       dp5      dn5      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn4       dn4      l_dac4   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn4       dn4      l_dac4   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp4       dp4      dn4      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp4       dp4      dn4      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn3       dn3      l_dac3   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn3       dn3      l_dac3   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp3       dp3      dn3      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp3       dp3      dn3      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn2       dn2      l_dac2   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn2       dn2      l_dac2   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp2       dp2      dn2      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp2       dp2      dn2      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn1       dn1      l_dac1   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn1       dn1      l_dac1   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp1       dp1      dn1      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp1       dp1      dn1      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdn0       dn0      l_dac0   vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* N driver gates and the dp stage, fan-out 4
+xmndn0       dn0      l_dac0   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
+xmpdp0       dp0      dn0      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp0       dp0      dn0      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 .ends buffers

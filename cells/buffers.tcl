@@ -66,8 +66,8 @@ puts $out "*--- DAC bits [string repeat - 57]"
 puts $out ""
 puts $out "* dn is the code inverted for the N side, dp the code for the P side"
 foreach bit $bits {
-    # the MSB and bit 8 drivers carry 9 and 4.5 um of gate
-    set scale [expr {$bit == 9 ? 2.0 : ($bit == 8 ? 1.4 : 1.0)}]
+    # the MSB and bit 8 drivers carry 13.5 and 6.8 um of gate
+    set scale [expr {$bit == 9 ? 3.0 : ($bit == 8 ? 2.1 : 1.5)}]
     inverter dn$bit l_dac$bit dn$bit [expr {0.50 * $scale}] [expr {1.20 * $scale}] 0.13 "N driver gates and the dp stage, fan-out 4"
     inverter dp$bit dn$bit    dp$bit [expr {0.50 * $scale}] [expr {1.20 * $scale}] 0.13 "P driver gates, fan-out 4"
 }

@@ -5,10 +5,12 @@
 
 #--- Sizes ---------------------------------------------------------------
 
-# Per unit capacitor driven. The MSB's seven units then get 2.1/4.9 um,
-# about 0.4 kohm at ss_hot, for a 0.1 ns time constant into 185 fF.
-set nmos_per_unit  0.30
-set pmos_per_unit  0.70
+# Per unit capacitor driven. In the drawn array neighbouring bottom-plate
+# lines couple by up to 33 fF, and at the MSB transition bits 9 and 8 move
+# in opposite directions, so the drivers are half again as wide as the
+# plates alone need. The MSB's seven units get 3.15/7.35 um.
+set nmos_per_unit  0.45
+set pmos_per_unit  1.05
 set nmos_min       0.30
 set pmos_min       0.70
 set length         0.13

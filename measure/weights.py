@@ -35,6 +35,12 @@ def worst_boundary_error(steps):
     return max(abs(error) for error in boundary_errors(steps).values())
 
 
+def code_boundary_error(step, steps):
+    """DNL at a top-bit boundary, in LSB, from the step of the top plates
+    when that bit is cleared and every bit below it set."""
+    return step / lsb(steps) - 1.0
+
+
 def full_scale(steps, gain):
     """Differential input span in volts from the top-plate steps and the input gain."""
     if not gain > 0:

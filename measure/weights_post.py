@@ -8,10 +8,12 @@ from pathlib import Path
 from measure import records, weights
 
 VDIFF = 0.4     # differential input of the two gain frames, as in weights.tcl
+CODES = {9: 512, 8: 768, 7: 640}
 
 
 def main():
     names = ["held_pos", "held_neg"] + [f"{edge}{bit}" for bit in range(10) for edge in ("before", "after")]
+    names += [f"{edge}_boundary{bit}" for bit in CODES for edge in ("before", "after")]
     found = records.measures(Path(os.environ["SIGNOFF_DIR"]) / "run.log", names)
     if abs(found["held_pos"] + found["held_neg"]) > 0.05 * abs(found["held_pos"] - found["held_neg"]):
         raise records.RecordError("the two gain frames differ by more than 5 %, so a frame did not track")
@@ -26,6 +28,9 @@ def main():
     for name, error in errors.items():
         print(f"{name}_error_lsb = {error:.4g}")
     print(f"bridge_error_lsb = {weights.worst_boundary_error(steps):.4g}")
+    for bit, code in CODES.items():
+        step = found[f"after_boundary{bit}"] - found[f"before_boundary{bit}"]
+        print(f"code{code}_error_lsb = {weights.code_boundary_error(step, steps):.4g}")
 
 
 if __name__ == "__main__":

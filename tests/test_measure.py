@@ -84,6 +84,12 @@ def test_worst_boundary_is_picked_in_either_order(first, second):
     assert worst > 2.5 if first > 1 else worst > 0.35
 
 
+def test_code_boundary_error_is_the_step_less_one_lsb():
+    steps = ideal_steps(1.5e-3)
+    assert weights.code_boundary_error(1.5e-3, steps) == pytest.approx(0, abs=1e-9)
+    assert weights.code_boundary_error(0.75e-3, steps) == pytest.approx(-0.5, abs=1e-9)
+
+
 def test_full_scale_divides_by_the_gain():
     assert weights.full_scale(ideal_steps(1.6e-3), 0.5) == pytest.approx(2 * 1024 * 1.6e-3, rel=1e-3)
 
