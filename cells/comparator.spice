@@ -11,19 +11,19 @@ xen_n    en_b     en       vss      vss      sg13_lv_nmos w=0.5u  l=0.13u ng=1  
 
 *--- Bias -------------------------------------------------------------
 
-* The bias current follows (vdd - vgs)/Rb, so it drops at 1.08 V and
-* gives the input pair its headroom back at ss_cold. The cascode gate is
-* tapped from the same resistor at vgs + 0.55 (vdd - vgs), which leaves
-* the input pair and the cascode each 0.15 V or more of vds at the four
-* corners. At ff and 85 C, which only the noise bench visits, the cascode
-* enters triode and the input capacitance returns to the uncascoded value.
-xbias_sw bias_top en_b     vdd      vdd      sg13_lv_pmos w=2.0u  l=0.13u ng=1  $ 20 mV drop at 6 uA
-xrbias_a bias_top vcas     vss      rppd     w=0.5u  l=90u  b=0                 $ 400 squares in all, 6 uA at tt
-xrbias_b vcas     bias     vss      rppd     w=0.5u  l=110u b=0                 $ 220 of the 400 squares below the tap
-xbias_d  bias     bias     vss      vss      sg13_lv_nmos w=2.0u  l=0.26u ng=1  $ mirror unit, 1 of 10
+* The cascode gate is a diode above the tail node, so the input pair keeps
+* its vds when vth falls at ff and 85 C. The mirror diode sits under a copy
+* of that diode, which holds its drain near the tail voltage, so the mirror
+* ratio stays close to 10 when the tail leaves saturation at ss_cold.
+xbias_sw bias_top en_b     vdd      vdd      sg13_lv_pmos w=2.0u  l=0.13u ng=1  $ 11 mV drop at 11 uA
+xrbias_a bias_top bias     vss      rppd     w=0.5u  l=290u b=0                 $ 580 squares, 5.4 uA at tt
+xbias_c  bias     vcas     bias_x   vss      sg13_lv_nmos w=0.5u  l=1.5u  ng=1  $ copy of xcas_d, drops vcas to near the tail voltage
+xbias_d  bias_x   bias     vss      vss      sg13_lv_nmos w=2.0u  l=0.26u ng=1  $ mirror unit, 1 of 10
 xbias_off bias    en_b     vss      vss      sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ holds the tail off
+xrbias_b bias_top vcas     vss      rppd     w=0.5u  l=150u b=0                 $ 300 squares, 5.7 uA at tt
+xcas_d   vcas     vcas     tail     vss      sg13_lv_nmos w=0.5u  l=1.5u  ng=1  $ dense, so the input pair keeps 0.13 V of vds
 cwire_bias bias   vss      2f                                                    $ bias line to the tail
-cwire_vcas vcas   vss      2f                                                    $ tap to both cascode gates
+cwire_vcas vcas   vss      2f                                                    $ diode to both cascode gates
 
 *--- Preamplifier -----------------------------------------------------
 
@@ -32,8 +32,8 @@ xin_p    cas_n    top_p    tail     vss      sg13_lv_nmos w=10u   l=0.22u ng=5  
 xin_n    cas_p    top_n    tail     vss      sg13_lv_nmos w=10u   l=0.22u ng=5  $ vth falls with length, 0.22 um keeps the tail 0.1 V at ss_cold
 xcas_p   amp_n    vcas     cas_n    vss      sg13_lv_nmos w=8.0u  l=0.26u ng=4  $ removes the gds limit on gain and the Miller part of the input load
 xcas_n   amp_p    vcas     cas_p    vss      sg13_lv_nmos w=8.0u  l=0.26u ng=4  $ removes the gds limit on gain and the Miller part of the input load
-xload_p  vdd      amp_p    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.58 V
-xload_n  vdd      amp_n    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.58 V
+xload_p  vdd      amp_p    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.7 V at tt
+xload_n  vdd      amp_n    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.7 V at tt
 xcap_amp amp_p    amp_n    cap_cmim w=1.0u l=1.0u                           $ 3 fF a side, tau 0.33 ns at tt and noise 0.25 mV
 cwire_amp_p amp_p vss      3f                                                    $ preamp to latch route
 cwire_amp_n amp_n vss      3f                                                    $ preamp to latch route
