@@ -92,7 +92,7 @@ by the input before the cascoded path takes over, and the cascode no longer
 appears among the worst pairs. Two causes remain at ff_cold. The ``ctl``
 node overshoots to 1.42 V at the rising edge of ``trk``, and the slow
 inverter that releases the bottom plate dips to -0.09 V. ``stress_v`` is
-1.42 V at ff_cold against 1.32 V. Open.
+1.42 V at ff_cold against 1.32 V. Notes 21 to 23 close it.
 
 11. Sampler distortion read with the preamplifier enabled
 ---------------------------------------------------------
@@ -131,3 +131,211 @@ at ss_hot. The clock now stays high after the launching edge, so the
 preamplifier settles undisturbed, and the bench reads 3.8 ns. The sampled
 input was also moved so that the residue after the transition is near
 zero, where the preamplifier is linear.
+
+15. Power bench at half the full-scale amplitude
+------------------------------------------------
+
+The power bench drove sin(0.6, ±0.2 V) on each side, which is 0.8 Vpp
+differential, while its comment claimed 1.6 Vpp. The amplitude parameter
+had been halved twice, once for the differential and once for each side.
+The bench now gives the peak of each side (0.4 V), derives the tone from
+bin 1973 of a 4096-point record at the frame rate, and prints the source's
+differential swing as ``input_vpp`` (1.6 at tt). The analog power at tt
+is 69.7 uW with the full swing.
+
+16. Comparator delay read above 1 mV of overdrive
+-------------------------------------------------
+
+The comparator bench set its input 1.07 mV from the offset found by the
+search, so every decision behind ``comparator_delay`` had 1.04 to 1.07 mV
+of overdrive. The input now lies 0.95 mV from the offset, which leaves
+room for the search residue and the kickback, and alternates in sign as
+before. The bench prints the largest overdrive, which is 0.93 to 0.95 mV
+over the four corners, and the row ``comparator_overdrive`` holds it to
+1 mV.
+
+17. Sampler bench operating point by transient fallback
+-------------------------------------------------------
+
+In hold the top plates and the array's bridge nodes connect only to
+capacitors and off devices, so they have no DC path, and ngspice reached
+an operating point only through its transient fallback. The bench now
+starts from zero with ``uic``. A 100 ns hold precedes the first track,
+which charges the boot capacitors and settles the rest, and the first
+frame is not scored.
+
+18. Resistor noise not shown
+----------------------------
+
+The comparator noise figure relied on the rppd loads making noise in
+``.noise``, and nothing showed that they did. The noise analysis now keeps
+each device's integrated noise, and the bench prints the two loads' share
+as ``load_noise_mv``, which the row ``comparator_load_noise`` holds above
+0.03 mV at 85 C. At tt the loads give 0.155 mV of the 0.24 mV
+input-referred total, and all four resistors 41 % of the noise power.
+The per-device totals of the r3_cmc model carry a trailing space in their
+vector names, so the deck quotes them.
+
+19. The main make target failed after a good conversion
+-------------------------------------------------------
+
+``make`` printed the eight codes of the ramp at tt and then stopped with
+make's ``Error 1``, because ``signoff sim`` exits non-zero while any row of
+the bench, here ``model_agreement``, is unmeasured. The ramp rule now
+judges the run by the ramp rows themselves: it prints the codes and the
+rows, fails when no ramp row was measured, and otherwise ends with
+status 0.
+
+20. Mid-scale step at the slow corners
+--------------------------------------
+
+The first cut's eight-conversion ramp erred by up to 1.26 LSB at ss_cold,
+with a jump across code 512. A ramp of 64 conversions at ss_cold on the
+first drawn array (``make ramp-long``) gave 0.89 LSB at worst, a step of
++0.57 LSB at code 512 and a bow of -0.18 LSB, with the rest inside the
+quantisation. Sixteen conversions 0.33 LSB apart about mid-scale then
+showed code 511 only 0.55 LSB wide at ss_cold and 0.69 LSB at tt.
+
+The comparator is not the cause. Every decision of those conversions
+follows the sign of the top-plate differential to within 0.1 mV, the top
+plates have settled to 10 uV at the first strobe, and no decision leaves
+a charge behind that the next strobe sees. The top plates themselves
+move by only 0.55 LSB from code 512 to code 511, so the error is in the
+array's weights. A weights-bench frame that steps the array from code 512
+to 511 about zero gave the same -0.45 LSB, and the same again with the
+MSB line's edge delayed 1.5 ns behind the others, so the error is static
+and not the 0.4 V common-mode spike that the drivers' skew puts on the
+top plates at the transition.
+
+The weight of the bridged sections depends on Cp1 and Cp2 against the
+unit, and the MIM moves with the capacitor corner while the wiring does
+not. The weights bench's single MSB step, taken across 0.37 V, had hidden
+this behind the voltage dependence of the top-plate load and read the
+MSB boundary at +0.78 LSB. On the final tree the boundary reads -0.01 LSB
+at tt, -0.20 LSB at ss_hot and ss_cold and +0.22 LSB at ff_cold, each
+close to the first bridge's own error at that corner, and the long ramp's
+step at code 512 is +0.17 LSB. The weights bench now prints
+the boundaries at codes 512, 768 and 640 as taken in a conversion, so that
+the model carries what remains.
+
+21. Clock pins beyond the rails
+-------------------------------
+
+With the bootstrap's own pairs repaired, ``trk`` still reached 1.348 V and
+-19 mV at ff_cold from the Miller coupling of the clock inverters, and
+every gate on the pin saw that to its bulk. More capacitance on the pin
+only scaled the overshoot down. A 40 kohm rppd between ``trk`` and
+``trk_b`` and a weak sink on ``trk`` hold both pins about 20 mV inside
+the rails. One current serves both phases, because it always flows from
+the high pin to the low one, and it costs about 45 uW at tt.
+
+22. Held nodes pushed past a rail by their holder's gate edge
+-------------------------------------------------------------
+
+The gate and cascode nodes went to -7 mV when their pull-down released
+them, ``mid`` to +13 mV when its keeper turned off, and the boot capacitor
+charged to exactly vdd read 1.3200047 V after the charge pumped in by the
+edges. Resizing the holders moved these by a few mV but never removed
+them. The nodes now rest on a clock pin's inside level or on an RC copy of
+it, the boot capacitors charge from a supply 4 to 9 mV below vdd, and the
+devices whose wells faced the opposite rail moved their wells.
+
+23. Sampling instant moved by a late pull-down
+----------------------------------------------
+
+With the gate pull-down ending on ``trk`` alone, the sampler THD fell to
+-59 dBc. For inputs below about 0.7 V only that chain turns the switch
+off, so the sampling instant moved with the input. A fast pull-down to
+ground, armed by an RC copy of ``trk`` for the first ns of hold, restores
+-72.8 dBc at the worst of the eight corners and crossings. Released too
+early, the same stack gave -54 to -62 dBc, which set its 62 kohm delay
+resistor.
+
+24. Last unit of each array row without its fringe
+--------------------------------------------------
+
+Each top-plate strip of the first drawn array stopped at the centre of its
+last plate, so that unit lost the strip's fringe to its own bottom-plate
+rim (0.55 fF against 0.63 fF). With bit 6 at a row end, the first bridge
+boundary read -0.164 LSB. The strips now run on over the last rim, and the
+boundary reads -0.023 LSB at tt.
+
+25. Bridge link coupled to the other side
+-----------------------------------------
+
+The first link from a bridge to its section, 1 um wide in the middle of a
+channel, coupled ``mid_p`` to the N side's bit-6 plate by 0.29 fF. A
+0.4 um link beside the grounded ring, with the line of bit 6 nearest its
+row, cut this to 0.16 fF, about 0.03 LSB.
+
+26. Cp1 over the budget with full shields
+-----------------------------------------
+
+Shields over the whole gap, 1.9 um from both rows, raised Cp1 to 14.3 fF,
+above the plan's 0.3 Cu (13.5 fF). The shields now end just past the
+lines, which gives 12.6 fF. Left open, the empty middle gap coupled
+``low_p`` to ``low_n`` by 0.62 fF, so it carries a narrow shield of its
+own, and Cp2 is 11.9 fF.
+
+27. MSB settling slowed by the drawn lines
+------------------------------------------
+
+On the extracted array the MSB settled in 4.65 ns at ss_cold against
+3.29 ns on the schematic, and the preamplifier output in 5.56 ns against
+the 4.9 ns budget. Neighbouring bottom-plate lines couple by 19 to 33 fF
+over their long parallel runs, and at the MSB transition bits 9 and 8
+move in opposite directions, so the bit-8 line was first pushed above
+Vrefp and fell about 1 ns late. The bottom-plate drivers and their gate
+buffers are now half again as wide, and the settle bench reads 3.36 ns
+and 4.23 ns at ss_cold.
+
+28. Settle bench without a hold before its track
+------------------------------------------------
+
+The settle bench tracked from time zero. The reworked bootstrap charges
+its capacitors only in hold, so the switch never turned fully on, the top
+plates held -51 mV instead of -431 mV at ss_bcs, and at ss_cold the
+residue after the MSB transition was 74 LSB, which saturated the
+preamplifier. The bench now takes its operating point in track, holds
+from 4 ns to 100 ns, and then tracks as the converter does.
+
+29. Crossings run on the array's schematic
+------------------------------------------
+
+The first crossing runs used the schematic netlists. Once the array was
+drawn, its schematic carried no wiring while its bridges were sized for
+the extracted Cp1 and Cp2, and the bridge rows read about 2 LSB at every
+crossing. ``make crossings`` now runs the extracted array, as the sign-off
+does, and reads 0.07 to 0.35 LSB.
+
+30. Own rule script gave no figures
+-----------------------------------
+
+The first ``rules`` bench named no cell and did not read
+``$SIGNOFF_NETLIST``, and signoff printed no figure for it. A command
+bench must name its cell, so the script takes the netlist and compares
+its MIM count and area with the GDS.
+
+31. A gap between wide lines hidden by shielding
+------------------------------------------------
+
+KLayout's space check shields an edge pair behind a third shape by
+default, which hid a gap between two wide lines in a test layout. The
+wide-metal script turns shielding off. One case, a neighbour that jogs
+along a wide line, is still misjudged by the script and stays in the tests
+as a listed miss.
+
+32. Preamplifier gain below 6 at ff and 85 C
+--------------------------------------------
+
+The crossings showed a preamplifier gain of 4.0 at ff, 1.08 V and 85 C,
+and 5.3 to 5.8 at ff with 1.32 V. Each load carried five times the bias
+current through a fifth of the bias resistor's squares, so the output
+common mode sat at the bias diode's gate-source voltage, which is lowest
+at ff and 85 C, where the tail node is highest. The input pair and
+cascode were left with under 0.2 V between them and both went into
+triode. The cascode gate now comes from a diode on the tail node, the
+mirror diode sits under a copy of that diode so the mirror ratio stays
+near 10 when the tail leaves saturation, and a larger bias resistor puts
+the output common mode at 0.5 to 0.76 V. The gain is 6.5 to 10.1 at the
+four corners and the four crossings.

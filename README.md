@@ -19,53 +19,145 @@ of the 80 MHz bit clock (3 track, 10 decide, 3 reset).
                                            └─► data[9:0], valid
 ```
 
-This is the first cut. Every analog block exists as transistors and the
-whole converter converts at every corner, but nothing is drawn yet, and the
-model, the logic bench and the logic flow are not built. What is open is
-listed in `signoff/pending`.
+Every analog block exists as transistors, and the capacitor array is drawn,
+extracted and put back into every bench of the converter. The other blocks
+are simulated from their schematics. The model, the logic bench and the
+logic flow are not built yet. What is open is listed in `signoff/pending`.
 
 ## 1 Results
 
-The figures below are from the schematic, with estimated wire loads, and
-come from one whole `signoff run` of this tree in a clean clone, as
-`.ci/run` makes it. Each names the bench that made it. A bench is run with `signoff sim
-signoff/espsar.toml BENCH --corner CORNER`, and `signoff run
-signoff/espsar.toml` runs them all. Corners are tt (1.20 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+The figures below come from one whole `.ci/run` of this tree in a clean
+clone (section 7). Each names the bench that made it, and the last column
+says which netlist of the capacitor array the bench ran. A bench is run
+alone with `signoff sim signoff/espsar.toml BENCH --corner CORNER`.
+Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
-|---|---|---|---|---|---|---|
-| Ramp, worst endpoint-fit error (LSB) | 0.57 | 1.17 | 1.26 | 0.72 | 2 | ramp |
-| Ramp, first and last code | 81, 941 | 82, 939 | 82, 939 | 79, 944 | | ramp |
-| Input span (Vpp, differential) | 1.72 | 1.73 | 1.72 | 1.70 | at least 1.6 | weights |
-| Input gain, top plates over input | 0.864 | 0.868 | 0.872 | 0.858 | | weights |
-| Bridge weight error (LSB) | 0.06 | 0.16 | 0.13 | 0.15 | 1 | weights |
-| Bridge weight error, worst of 20 mismatch samples (LSB) | 0.35 | | | | 1 | weights |
-| Sampler THD at 2.408 MHz (dBc) | -78.9 | -81.4 | -86.0 | -76.4 | -67 (plan) | sampler |
-| Bootstrap device stress (V) | 1.30 | 1.18 | 1.20 | 1.42 | 1.32 (plan) | sampler |
-| Comparator delay at 1 mV overdrive (ns) | 0.79 | 1.21 | 0.97 | 0.57 | 3 | comparator |
-| Comparator noise at 85 C, .noise estimate (mV rms) | 0.24 | 0.27 | 0.27 | 0.23 | 0.5 | comparator_noise |
-| Preamplifier gain | 9.5 | 7.3 | 8.4 | 12.1 | at least 6 (plan) | comparator |
-| MSB settling to 0.25 LSB from the clock edge (ns) | 2.26 | 2.88 | 3.34 | 1.66 | 5 | settle |
-| Preamplifier output within 0.25 LSB (ns) | 3.42 | 4.01 | 4.42 | 3.47 | 4.9 (plan) | settle |
-| Analog power at 5 MS/s (uW) | 70 | | | | 350 of 500 | power |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench | Array |
+|---|---|---|---|---|---|---|---|
+| Ramp, worst endpoint-fit error (LSB) | 0.70 | 0.93 | 0.79 | 0.68 | 2 | ramp | extracted |
+| Ramp, first and last code | 78, 944 | 80, 942 | 80, 942 | 75, 948 | | ramp | extracted |
+| Input span (Vpp, differential) | 1.70 | 1.71 | 1.71 | 1.69 | at least 1.6 | weights | extracted |
+| Input gain, top plates over input | 0.866 | 0.868 | 0.873 | 0.863 | | weights | extracted |
+| Bridge weight error, no mismatch (LSB) | 0.04 | 0.20 | 0.19 | 0.21 | | weights | extracted |
+| Code-512 step, DNL at the MSB boundary (LSB) | -0.01 | -0.20 | -0.20 | +0.22 | | weights | extracted |
+| MSB settling to 0.25 LSB from the clock edge (ns) | 2.45 | 3.32 | 3.36 | 2.01 | 5 | settle | extracted |
+| Preamplifier output within 0.25 LSB (ns) | 2.93 | 3.95 | 4.23 | 2.71 | 4.9 (plan) | settle | extracted |
+| Sampler THD at 2.408 MHz (dBc) | -73.2 | -74.2 | -76.6 | -73.2 | -67 (plan) | sampler | extracted |
+| Bootstrap device stress (V) | 1.20 | 1.12 | 1.16 | 1.32 | 1.32 (plan) | sampler | extracted |
+| Switch gate drive at the end of track (V) | 1.06 | 0.96 | 0.96 | 1.15 | at least 0.9 (plan) | sampler | extracted |
+| Comparator delay at 1 mV overdrive (ns) | 0.52 | 0.96 | 0.94 | 0.31 | 3 | comparator | none |
+| Largest overdrive behind that delay (mV) | 0.94 | 0.95 | 0.95 | 0.93 | 1 | comparator | none |
+| Preamplifier gain | 8.2 | 6.7 | 7.7 | 10.1 | at least 6 (plan) | comparator | none |
+| Comparator noise at 85 C, .noise estimate (mV rms) | 0.26 | 0.28 | 0.28 | 0.24 | 0.5 | comparator_noise | none |
+| Load resistors' share of that noise (mV rms) | 0.19 | 0.27 | 0.27 | 0.14 | at least 0.03 | comparator_noise | none |
+| Analog power at 5 MS/s, 1.6 Vpp input (uW) | 114 | | | | 350 of 500 | power | extracted |
+
+The bootstrap stress reads exactly 1.32 V at ff_cold, because a few
+devices, such as the gate-pull-down cascode from its gate to its bulk,
+hold the whole supply. The switching pairs stay at least 9 mV below
+it there. The analog power rose from 70 uW in the first cut, and the
+clock-pin load of the sampler (failure note 21) accounts for about 45 uW
+of it at tt. The settle bench's operating point is still reached through ngspice's
+transient fallback at one corner or more, as signoff notes. The measured
+track starts after a 100 ns hold from that point, which sets every node
+again (failure note 28).
 
 The comparator noise is an estimate from `.noise` of the preamplifier with
-its latch load, because ngspice has no periodic noise analysis and its
-devices are silent in transient. The bootstrap stress misses the plan's
-1.32 V at ff_cold and is open (failure note 10). The sampler THD is read with
-the comparator off, as in track (failure note 11). Total power is not
-reported yet, because the logic share must come from the routed netlist's
-power report. The bridge-weight and MSB-settling rows are specified on the
-extracted array, so their schematic figures do not close them.
+its latch load at 85 C, because ngspice has no periodic noise analysis.
+The sampler THD is read with the comparator off, as in track (failure note
+11). Total power is not reported yet, because the logic share must come
+from the routed netlist's power report. The code-512 step is the DNL at
+the MSB boundary as a conversion takes it, which the model will carry
+(failure note 20).
 
-Not run yet: any extracted netlist, mismatch samples of the sampler and
-comparator benches (only the weights bench draws them), the shortest bench
-of each block at the crossings of the ranges (slow and cold, fast and hot at
-low supply, passives against transistors), and the model, whose SNDR and
-agreement rows stay open.
+## 2 Mismatch
 
-## 2 Ports
+The rows below draw 20 fixed-seed mismatch samples at tt in the same run.
+The input range is half the full scale less the input-referred offset of
+the sampler and comparator, from the range bench, which converts code 0
+and code 1023 and runs the comparator bench on the same sample.
+
+| Row | Mean | Worst | Limit | Bench |
+|---|---|---|---|---|
+| Bridge weight error, converter (LSB) | 0.10 | 0.25 | 1 | weights |
+| Bridge weight error, array alone (LSB) | 0.08 | 0.17 | 1 | array (cdac.toml) |
+| Comparator offset at the top plates (mV) | -0.09 | +11.9 | ±20 (own) | range |
+| Comparator delay at 1 mV overdrive (ns) | 0.55 | 0.77 | 3 | range |
+| Largest overdrive behind that delay (mV) | 0.944 | 0.945 | 1 | range |
+| Preamplifier gain | 8.08 | 6.77 | at least 6 (plan) | range |
+| Sampler THD at 2.408 MHz (dBc) | -73.3 | -72.7 | -67 (plan) | sampler |
+| Sampler held offset (mV) | +0.015 | +0.114 | ±10 (own) | sampler |
+| Input range, half full scale less offset (V) | 0.849 | 0.840 | at least 0.8 | range |
+
+The worst of each row is the sample furthest from its limit's side. The
+comparator offset ranges from -6.2 to +11.9 mV over the 20 samples, and
+the sampler offset from -0.10 to +0.11 mV.
+
+## 3 Drawn capacitor array
+
+`layout/cdac.tcl` draws the array in Magic with the kit's cap_cmim
+generator. Both sides share one common-centroid array of 45 fF units. Rows
+alternate between P and N, side N is side P turned by 180 degrees, and the
+units of each bit are centred on the array. Both bridges sit inside the
+array, a ring of grounded dummy units surrounds it, and the bottom-plate
+lines run in the gaps between rows under grounded TopMetal1 shields, never
+under another section's top plate. The plate sizes are read from
+`cells/cdac.spice`, which is the LVS reference, and each bridge is drawn
+as its formula's value less the capacitance extracted across it.
+
+![Drawn capacitor array](doc/cdac_layout.png)
+
+The picture is made by `make layout-picture` (KLayout). Blue is Metal4
+(bottom-plate lines), green Metal5 (bottom plates), yellow MIM, red
+TopMetal1 (top plates and shields) and purple TopMetal2 (top-plate trunks).
+
+`signoff run signoff/cdac.toml` signs the array off alone. It checks DRC
+in the kit's deck and LVS, extracts the array with capacitance only, runs
+the `array` bench, which drives the bottom plates through rppd source
+resistors with real edges and loads the top plates with the sampler's off
+switches and the preamplifier, and runs the project's own LU.b and
+wide-metal spacing script (`layout/rules.py`). Its figures are below.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Bridge weight error, 20 samples at tt, mean and worst (LSB) | 0.08, 0.17 | 1 | array |
+| Bridge weight error, no mismatch, tt / ss_hot / ss_cold / ff_cold (LSB) | 0.04 / 0.21 / 0.21 / 0.20 | | array |
+| Cp1, each side (fF) | 12.6 | 22.3 (own) | array |
+| Cp2, each side (fF) | 11.9 | 22.3 (own) | array |
+| Wiring across Cb1, each side (fF) | 0.076 | ±0.5 (own) | array |
+| Wiring across Cb2, each side (fF) | 0.148 | ±0.5 (own) | array |
+| Top plate to the lower sections and low-bit lines (fF) | 0.058 | 0.1 (own) | array |
+| Array's share of the top-plate parasitic, each side (fF) | 27.1 | 33.5 (own) | array |
+| LU.b violations, N+ areas examined | 0, 0 | 0 (own) | rules |
+| Wide-metal spacing violations, shapes examined | 0, 101 | 0 (own) | rules |
+| Area (um2) | 15,483 (130.0 x 119.1 um) | | lvs |
+
+The extracted figures do not move with the corner, because the array is
+extracted once. The bridge error without mismatch does, because the MIM
+follows the capacitor corner while the wiring at the bridge nodes does
+not. The array holds no diffusion, so the LU.b script finds nothing to
+examine, and its stretch row says so. In the CI run, DRC in the kit's deck
+took 6 s, LVS 1 s and extraction 1 s. The planted fault
+`trunk_shield_missing.patch`, which leaves out the grounded Metal5 under
+the top-plate trunks, is caught by the row of top-plate coupling to the
+lower sections.
+
+## 4 Crossings and the long ramp
+
+`make crossings` runs the shortest bench of each block at four corners
+where the ranges cross (fast and hot at low and at high supply, and
+passives against transistors). It is not part of CI. Its figures and
+misses are in `doc/crossings.rst`.
+
+`make ramp-long` converts a ramp of 64 inputs from -0.72 V to +0.72 V at
+ss_cold, in eight slices of eight conversions, and splits the endpoint
+error into a bow, a step at code 512 and the rest. Run on this tree before the preamplifier's bias change (failure note
+32), it gave a worst error of 0.92 LSB, a step of +0.17 LSB at code 512,
+a bow of -0.21 LSB, and a residue of 0.79 LSB, within the quantisation of
+64 points. On the first drawn array the step was +0.57 LSB.
+
+## 5 Ports
 
 The IP has the ports below.
 
@@ -79,58 +171,64 @@ The IP has the ports below.
 | valid | output | high for one clock when data changes |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 
-## 3 Building and testing
+## 6 Building and testing
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim,
-Verilator, tclsh, GNU make and Python 3 with numpy and pytest (matplotlib
-only for the waveform plot). Only a run whose last line is SIGNOFF PASS is
-signed off. Two commands do all the work:
+Verilator, Magic with the SG13G2 kit, tclsh, GNU make and Python 3 with
+numpy, pytest and the KLayout module (matplotlib only for the waveform
+plot, the KLayout program only for the layout picture). Only a run whose
+last line is SIGNOFF PASS is signed off. Two commands do the work:
 
-- `make` builds the netlists and the logic library and runs one conversion
-  ramp at tt, which prints its codes.
+- `make` builds the netlists, the logic library and the array's GDS, and
+  runs one conversion ramp at tt, which prints its codes and its rows. It
+  fails only when the ramp did not convert.
 - `make check` also runs the tests and then `signoff run
-  signoff/espsar.toml` whole.
+  signoff/espsar.toml` and `signoff run signoff/cdac.toml` whole.
 
-`.ci/run` installs what is missing, runs `make check` and prints the
-pending list. The tree holds one folder for each kind of source.
+`.ci/run` installs what is missing, prints the pending list and runs
+`make check`. The tree holds one folder for each kind of source.
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit for each block, and the top level `espsar.spice` |
+| layout | the array's Magic script, its picture and the own rule script |
 | rtl | SAR logic, its d_cosim wrapper and the ngspice bridges |
-| benches | ngspice testbenches |
+| benches | ngspice testbenches, and the crossings' corners and make rules |
 | measure | measurement code run after the benches, product code with tests |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| tests | measurement tests, planted faults and test inputs |
-| doc | design review, failure notes and plots |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | measurement and rule tests, planted faults and test inputs |
+| doc | design review, failure notes, crossings and plots |
 
 `cells/cdac.spice`, `cells/cdac_driver.spice`, `cells/buffers.spice` and
 `benches/weights.sp` are typed out by the Tcl script of the same name beside
 each, and say so. The other cells are hand-written.
 
-## 4 Converter waveforms at tt
+## 7 Run time
 
-The plot below is one frame of the ramp run at tt (`python3 -m
-measure.plot_waves` on the run folder). Track ends at 255.8 ns, when the
-top plates step by the tracking group's return and the decide enable rises.
-Ten strobes follow, one in the low half of each decide cycle. The first
-decision clears the MSB, and the P and N bottom plates of bit 9 cross in
-about 1 ns. The top-plate common mode stays within about 15 mV of 0.6 V
-between transitions, with short spikes at each bottom-plate edge that are
-over before the strobe. The SR latch holds each decision until the next
-strobe, and the enable falls at the edge that registers the code.
+The clean-clone `.ci/run` behind these figures took 1045 s of wall time
+on 8 cores, with an empty HOME. Within it, the spec benches of
+`signoff/espsar.toml` took 852 s and its planted fault 104 s, and
+`signoff/cdac.toml` took 51 s for its benches and 16 s for its fault. One
+ramp transient on one thread took 160 s of CPU at tt, 150 s at ss_hot,
+163 s at ss_cold and 172 s at ff_cold (the `cpu_s` figure of the ramp
+bench). `make crossings` took 19 minutes on one core.
+
+## 8 Converter waveforms at tt
+
+The plot below is one frame of the ramp run at tt from the first cut,
+before the array was drawn (`python3 -m measure.plot_waves` on the run
+folder). Track ends at 255.8 ns, when the top plates step by the tracking
+group's return and the decide enable rises. Ten strobes follow, one in the
+low half of each decide cycle. The first decision clears the MSB, and the
+P and N bottom plates of bit 9 cross in about 1 ns. The top-plate common
+mode stays within about 15 mV of 0.6 V between transitions, with short
+spikes at each bottom-plate edge that are over before the strobe. The SR
+latch holds each decision until the next strobe, and the enable falls at
+the edge that registers the code.
 
 ![One frame of the ramp at tt](doc/waves_tt.png)
 
-## 5 Run time
-
-In the clean-clone run behind the table, one ramp transient on one thread
-took 213 s of CPU at tt, 198 s at ss_hot, 223 s at ss_cold and 220 s at
-ff_cold (the `cpu_s` figure of the ramp bench, the child CPU time of
-ngspice). The spec benches took 508 s and the planted fault 83 s on 8
-cores.
-
-## 6 References
+## 9 References
 
 - A 14-bit High Speed 125MS/s Low Power SAR ADC using Dual Split Capacitor
   DAC Architecture in 90nm CMOS Technology, sections III.B to III.E
