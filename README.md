@@ -215,16 +215,19 @@ bench). `make crossings` took 19 minutes on one core.
 
 ## 8 Converter waveforms at tt
 
-The plot below is one frame of the ramp run at tt from the first cut,
-before the array was drawn (`python3 -m measure.plot_waves` on the run
-folder). Track ends at 255.8 ns, when the top plates step by the tracking
-group's return and the decide enable rises. Ten strobes follow, one in the
-low half of each decide cycle. The first decision clears the MSB, and the
-P and N bottom plates of bit 9 cross in about 1 ns. The top-plate common
-mode stays within about 15 mV of 0.6 V between transitions, with short
-spikes at each bottom-plate edge that are over before the strobe. The SR
-latch holds each decision until the next strobe, and the enable falls at
-the edge that registers the code.
+The plot below is one frame of the ramp at tt from the CI run behind
+section 1, made with `python3 -m measure.plot_waves` on the run folder
+`build/signoff/espsar/spec/ramp/tt` from 240 ns to 460 ns. Track ends at
+255.7 ns, when the decide enable rises and the top plates step by the
+tracking group's return. Ten strobes follow, one in the low half of each
+decide cycle, the first at 261.5 ns. The first decision clears the MSB,
+and p9 and n9 cross at 268.4 ns. At every strobe the top-plate common
+mode lies between 0.589 and 0.591 V, with short spikes at the
+bottom-plate edges that are over before the strobe. Each decision is held
+until the next strobe, and the enable falls at the edge that registers the
+code. The same frame at ss_cold was also looked at. There the common-mode
+spike at the MSB transition reaches 0.78 V, and p0 is pushed to 1.15 V,
+above Vrefp, by its neighbouring lines before its driver pulls it back.
 
 ![One frame of the ramp at tt](doc/waves_tt.png)
 
