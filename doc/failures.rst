@@ -339,3 +339,25 @@ mirror diode sits under a copy of that diode so the mirror ratio stays
 near 10 when the tail leaves saturation, and a larger bias resistor puts
 the output common mode at 0.5 to 0.76 V. The gain is 6.5 to 10.1 at the
 four corners and the four crossings.
+
+33. Bridges sized for the budgeted parasitics
+---------------------------------------------
+
+When the array was first extracted, its schematic's wire loads were
+removed but the bridges still carried the plan's budgeted Cp1 and Cp2.
+The weights bench at tt then read -1.86 LSB at the first bridge boundary.
+``cells/cdac.tcl`` now sizes each bridge from the extracted Cp1 and Cp2
+and takes off the capacitance extracted across it, and the array bench
+reads 0.04 LSB at tt.
+
+34. Fast gate pull-down racing the base drop
+--------------------------------------------
+
+Once the gate pull-down was armed for the first ns of hold, it pulled
+``gate`` down before ``base`` had fallen, and ``gate`` to ``mid`` reached
+1.343 V at ff_cold and 1.356 V at ss_cold. Made slower, the stack let
+``base`` fall ahead of ``gate``, and ``gate`` to ``base`` reached 1.323 to
+1.334 V at ff_wcs. ``xmdrop`` grew from 2 um to 3 um, so that ``base``
+falls first, and the armed stack was set at two 2 um devices, which act
+as one 1 um device. ``mid`` is parked on ``trk`` in track, so it starts
+the hold at the same level on every frame.

@@ -157,6 +157,13 @@ error into a bow, a step at code 512 and the rest. Run on this tree before the p
 a bow of -0.21 LSB, and a residue of 0.79 LSB, within the quantisation of
 64 points. On the first drawn array the step was +0.57 LSB.
 
+Not run yet: the model and its SNDR and agreement rows, the logic bench
+and flow, mismatch samples at any corner but tt, the comparator noise at
+-40 C (both noise rows run at 85 C), any bench that reads the drift of the
+held top plates over a whole conversion at fast and hot corners (listed in
+`signoff/pending` as `held_charge`), and the ramp, power and range benches
+at the crossings.
+
 ## 5 Ports
 
 The IP has the ports below.
