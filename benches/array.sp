@@ -42,9 +42,9 @@ xpreamp  top_p top_n en strobe cmp cmp_b vdd 0 comparator
 
 *--- Bottom-plate drivers ------------------------------------------------------
 
-* Each line is fed from its reference level through 300 ohm of rppd,
-* more than the converter's driver inverters give, and the steps are read
-* 10 ns after the edge, when either has settled.
+* Each line is fed from its reference level through 300 ohm of rppd.
+* The converter's drivers scale with the units of their line instead, and
+* the steps are read 10 ns after the edge, when either has settled.
 $DRIVERS
 
 *--- Array ---------------------------------------------------------------------
