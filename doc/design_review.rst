@@ -148,7 +148,11 @@ The failure notes give the cause and fix of each.
        the 1.32 V at ff_cold is the supply itself across devices that hold
        it, and 1.08 to 1.32 V at the crossings. THD -73.2 dBc at worst at
        the corners and -72.7 dBc at the crossings, and drive at least
-       0.96 V and 0.94 V.
+       0.96 V and 0.94 V. The row leaves out the boosted gate node to
+       ground (2.18 V at ff_cold). The plan excepts it as the switch's
+       gate to bulk, but it is also the gate to bulk of xmin and xmfollow
+       and the drain to bulk of xmoff1. That is open in
+       ``signoff/pending`` as ``stress_exceptions``.
    * - F2
      - The ramp's endpoint error at ss_cold peaked mid-range, 0.63 to
        1.26 LSB across code 512 in eight conversions.
