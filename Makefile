@@ -25,6 +25,7 @@ benches/%.sp: benches/%.tcl
 	tclsh $<
 
 include rtl/logic.mk
+include flow/flow.mk
 include layout/layout.mk
 include benches/crossings.mk
 

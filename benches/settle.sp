@@ -8,7 +8,7 @@ espsar settle bench
 *--- Parameters ---------------------------------------------------------
 
 .param period = 12.5n
-.param tco    = 0.43n      $ slow-corner clock-to-output of the logic, as in rtl/sar_logic.spice
+.param tco    = 0.80n      $ slow-corner clock-to-output of the routed logic, as in rtl/sar_logic.spice
 .param edge   = 60p
 .param t0     = 100n       $ power-up hold, which charges the boot capacitors
 .param edge3  = {t0+5n+3*period}

@@ -21,10 +21,11 @@
 * Controller
 *----------------------------------------------------------------------
 
-* sg13g2_dfrbp_1 CLK to Q at 97 ps clock slew and 23 fF load, 0.429 ns
-* rising and 0.398 ns falling, from the kit's sg13g2_stdcell Liberty at
-* slow_1p08V_125C
-.param tclk_q = 0.43n
+* Clock pin to dac in the routed logic at slow_1p08V_125C with the 5 %
+* late derate: 0.35 ns of clock tree and 0.40 ns of flip-flop, 0.79 ns
+* in all (make flow). The flip-flop alone would leave the converter
+* benches faster than the silicon.
+.param tclk_q = 0.80n
 
 * d_cosim passes simulation= to dlopen, which resolves a relative path
 * against the run folder, and ngspice lowers the case of a string .param.

@@ -87,7 +87,7 @@ let high   = 0.9*vdd
 meas tran tclk_q trig v(clk) val=$&half rise=5 targ v(trk) val=$&half fall=1
 meas tran trise  trig v(dac8) val=$&low rise=1 targ v(dac8) val=$&high rise=1
 meas tran vhigh  find v(trk) at=20n
-if tclk_q lt 0.43n or tclk_q gt 0.50n
+if tclk_q lt 0.80n or tclk_q gt 0.87n
   echo "error: clock to output $&tclk_q s"
   let errors = errors + 1
 end
