@@ -50,14 +50,18 @@ xdut   vinp vinn vrefp vrefn clk rst_n
 * The run starts from zero with uic, because the operating point with the
 * d_cosim bridges fails at ss_cold. Reset and the warm-up frame cover the
 * power-up.
+*
+* The input is read at the sources, not at the pins, as the weights bench
+* reads its gain. At the sampling edge the sampler kicks the pins by about
+* 0.4 % of the input through the 100 ohm.
 .control
 set wr_singlescale
-save vinp vinn valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+save inp_s inn_s valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + xdut.xcore.trk xdut.xcore.top_p xdut.xcore.top_n xdut.xcore.strobe xdut.cmp
 + xdut.xcore.p9 xdut.xcore.n9 xdut.xcore.p0 xdut.xcore.en
 tran 0.1n $STOP uic
 linearize
-wrdata ramp.txt v(vinp,vinn) v(xdut.xcore.trk) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+wrdata ramp.txt v(inp_s,inn_s) v(xdut.xcore.trk) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata ramp_waves.txt v(xdut.xcore.top_p) v(xdut.xcore.top_n) v(xdut.xcore.strobe) v(xdut.cmp) v(xdut.xcore.p9) v(xdut.xcore.n9) v(xdut.xcore.p0) v(xdut.xcore.en)
 .endc
 

@@ -36,7 +36,28 @@ foreach bit $boundaries {
     lappend inputs [expr {($below - 0.5) * $lsb_in}]
 }
 
-proc t {value} { return [format %.4gn [expr {$value * 1e9}]] }
+# The input gain and its curvature are read at the null, as a conversion
+# ends: the array is set to the code nearest each input and the residue
+# read, so the top plates sit near zero. Held alone at +-0.35 V, the top
+# plates read a different gain, because their load capacitance moves
+# with voltage while the sampled charge does not.
+set null_inputs {-0.7 -0.45 -0.2 0.2 0.45 0.7}
+set null_first  [llength $inputs]
+foreach vin $null_inputs {
+    lappend inputs $vin
+    lappend null_codes [expr {512 + round($vin / $lsb_in)}]
+}
+
+# A last frame at mid code puts a known charge on each held top plate,
+# so the model's kT/C comes from the whole top-plate capacitance: array,
+# switches, dummies and preamp, at the corner.
+set charge_frame [llength $inputs]
+lappend inputs 0
+set charge_current 2e-6  ;# A, on for 5 ns, so 10 fC a side
+set charge_start   [expr {$charge_frame * $frame + $track + 6e-9}]
+set charge_stop    [expr {$charge_start + 5e-9}]
+
+proc t {value} { return [format %.6gn [expr {$value * 1e9}]] }
 
 set out [open [file join [file dirname [info script]] weights.sp] w]
 puts $out "espsar weights bench"
@@ -121,6 +142,13 @@ foreach bit {9 8 7 6 5 4 3 2 1 0} {
             move points $back [expr {!$rest}] $rest
         }
     }
+    for {set n 0} {$n < [llength $null_codes]} {incr n} {
+        set level [expr {([lindex $null_codes $n] >> $bit) & 1}]
+        if {$level == $rest} continue
+        set k [expr {$null_first + $n}]
+        move points [expr {$k * $frame + $track + 8e-9}] $rest $level
+        move points [expr {($k + 1) * $frame - 0.5e-9}] $level $rest
+    }
     puts $out "vdac$bit  l_dac$bit 0 pwl($points)"
 }
 puts $out ""
@@ -128,6 +156,14 @@ puts $out "*--- Converter without its logic [string repeat - 38]"
 puts $out ""
 puts $out "xdut   vinp vinn vrefp vrefn clk clk_l l_trk l_dec"
 puts $out "+      l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 cmp vdd 0 espsar_core"
+puts $out ""
+puts $out "*--- Charge probe on the held top plates [string repeat - 30]"
+puts $out ""
+set points "0 0 [t $charge_start] 0 [t [expr {$charge_start + $edge}]] $charge_current"
+append points " [t $charge_stop] $charge_current [t [expr {$charge_stop + $edge}]] 0"
+puts $out "iprobe_p 0 xdut.top_p pwl($points)"
+puts $out "iprobe_n xdut.top_n 0 pwl($points)"
+puts $out ".param charge = [format %.4g [expr {$charge_current * ($charge_stop - $charge_start)}]]"
 puts $out ""
 puts $out "*--- Measures [string repeat - 57]"
 puts $out ""
@@ -151,6 +187,15 @@ foreach bit $boundaries {
     puts $out ".meas tran before_boundary$bit find $diff at=[t [expr {$toggle - 0.2e-9}]]"
     puts $out ".meas tran after_boundary$bit  find $diff at=[t [expr {$toggle + $settle}]]"
 }
+for {set n 0} {$n < [llength $null_codes]} {incr n} {
+    set k [expr {$null_first + $n}]
+    puts $out ".meas tran null_code$n param='[lindex $null_codes $n]'"
+    puts $out ".meas tran null_input$n param='[lindex $null_inputs $n]'"
+    puts $out ".meas tran null_residue$n find $diff at=[t [expr {$k * $frame + $track + 8e-9 + $settle}]]"
+}
+puts $out ".meas tran before_charge find $diff at=[t [expr {$charge_start - 0.2e-9}]]"
+puts $out ".meas tran after_charge  find $diff at=[t [expr {$charge_stop + 2e-9}]]"
+puts $out ".meas tran top_cap_ff param='2 * charge / (after_charge - before_charge) * 1e15'"
 puts $out ""
 puts $out ".end"
 close $out

@@ -361,3 +361,56 @@ Once the gate pull-down was armed for the first ns of hold, it pulled
 falls first, and the armed stack was set at two 2 um devices, which act
 as one 1 um device. ``mid`` is parked on ``trk`` in track, so it starts
 the hold at the same level on every frame.
+
+35. Model fed the input at the pins
+-----------------------------------
+
+The first agreement run at tt put the model 3 LSB off the transistors at
+both ends of the ramp, and the model spanned 0.5 % fewer codes. The ramp
+bench handed the model the differential input at the IP pins at the
+falling edge of track, while the weights bench reads the input gain
+against the sources behind the 100 ohm. At the sampling edge the sampler
+kicks the pins by about 0.4 % of the input, so the two gains differed by
+that much. A staircase input, steady through each track, gave the same
+codes, which ruled out the ramp's motion. The ramp now records the
+sources, and the model lands within 1 LSB at the four corners.
+
+36. Logic clock-to-output without the clock tree
+------------------------------------------------
+
+The d_cosim model of the logic and the settle bench delayed every logic
+output by 0.43 ns, the flip-flop's clock to output at slow_1p08V_125C.
+The routed logic adds 0.35 ns of clock tree in front of it, 0.79 ns in
+all with the 5 % derate, so every converter bench was faster than the
+silicon by a third of a nanosecond in each bit cycle. Both now use
+0.80 ns, read from the flow.
+
+37. Sampler harmonics solved one order at a time
+-------------------------------------------------
+
+The model's input polynomial first took each term from its own harmonic
+alone. The fifth-order term also feeds the third harmonic, by 5/16 of
+A^5, and at tt it cancelled most of it, so the model read h3 at
+-87 dBc against -73 dBc in the sampler bench. The terms are now solved
+from the fifth order down, and each harmonic of the model matches the
+bench's.
+
+38. Top bits weighted by their single steps
+-------------------------------------------
+
+At ss_cold the model's ramp histogram read a DNL of +1.8 LSB at code 512,
+while the weights bench read -0.20 LSB at that boundary. The model took
+bit 9's weight from its single step, which swings the top plates from
+-0.37 V to +0.37 V, where their load differs from the one near zero at
+which the decisions are taken. Bits 7 to 9 now take their weights from
+the code-boundary steps, each the sum of the bits below plus the
+one-LSB step measured about zero.
+
+39. Model run files over the block decks' logs
+----------------------------------------------
+
+The model's budget runs named their files after the error they add, and
+the runs called ``weights`` and ``comparator_noise`` wrote over the logs
+of the block decks of the same name in the run folder. Nothing read
+those logs afterwards in that run, but a later look at them found model
+output. Model runs now write ``model_*`` files.

@@ -9,7 +9,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-from measure import conversion, linearity, records
+from measure import conversion, linearity, model, records
 
 DECK = Path("benches/ramp.sp")
 FIRST = 255.8e-9          # sampling instant of the first scored frame, from the logic timing
@@ -67,6 +67,19 @@ def main():
     print(f"last_code = {codes[-1]}")
     print(f"lsb_mv = {1e3 / slope:.5g}")
     print(f"inl_max_lsb = {worst:.4g}")
+
+    # Model on the same sampled inputs, noise off, from block decks at this corner
+    values, sources = model.block_parameters(folder, noise=False)
+    for name, value in values.items():
+        print(f"parameter {name} {value:.6g} from {sources[name]}")
+    parameters = folder / "parameters.txt"
+    model.write_parameters(parameters, values)
+    predicted = model.convert(model.compile_model(folder), parameters, inputs, "agreement",
+                              ["no_ktc", "no_comparator_noise"])
+    for index, (code, guess) in enumerate(zip(codes, predicted)):
+        print(f"conversion {index}: transistors {code:4d}  model {guess:4d}  difference {guess - code:+d}")
+        print(f"model_code{index} = {guess}")
+    print(f"model_code_error_lsb = {max(abs(int(guess) - int(code)) for code, guess in zip(codes, predicted))}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 

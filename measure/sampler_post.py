@@ -10,14 +10,17 @@ from measure import harmonics, records
 RECORD = "sampler_held.txt"
 
 
-def main():
-    rows = records.columns(Path(os.environ["SIGNOFF_DIR"]) / RECORD, 5, harmonics.LEAST_SAMPLES)
+def fits(record):
+    """Harmonic fits of the held and source differentials of a sampler record."""
+    rows = records.columns(record, 5, harmonics.LEAST_SAMPLES)
     times, held_diff, held_cm, input_diff, tone = rows.T
     if tone.min() != tone.max():
-        raise records.RecordError(f"{RECORD}: tone column is not constant")
+        raise records.RecordError(f"{record}: tone column is not constant")
+    return harmonics.fit(times, held_diff, tone[0]), harmonics.fit(times, input_diff, tone[0]), held_cm
 
-    held = harmonics.fit(times, held_diff, tone[0])
-    source = harmonics.fit(times, input_diff, tone[0])
+
+def main():
+    held, source, held_cm = fits(Path(os.environ["SIGNOFF_DIR"]) / RECORD)
     gain = harmonics.signed_gain(held, source)
 
     print(f"gain = {gain:.6g}")

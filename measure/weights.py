@@ -2,6 +2,8 @@
 # weights.py  Bridge boundary errors from the bit steps
 #----------------------------------------------------------------------
 
+import numpy
+
 from measure.records import RecordError
 
 BITS = 10
@@ -41,8 +43,58 @@ def code_boundary_error(step, steps):
     return step / lsb(steps) - 1.0
 
 
+def boundary_steps(steps, boundaries):
+    """Bit steps with the top bits taken from their code boundaries.
+
+    boundaries maps a bit to the top-plate step at its code boundary
+    (the bit cleared and every bit below set, one LSB about zero). The
+    bit's own step then is the sum below it plus that step, from the
+    lowest such bit up. A single step of a top bit swings the top plates
+    by up to 0.37 V, where their load is not the one a decision sees.
+    """
+    steps = _checked(steps)
+    for bit in sorted(boundaries):
+        if not 0 < bit < BITS:
+            raise RecordError(f"no code boundary for bit {bit}")
+        if not boundaries[bit] > 0:
+            raise RecordError(f"the boundary step of bit {bit} is not positive")
+        steps[bit] = sum(steps[:bit]) + boundaries[bit]
+    return steps
+
+
 def full_scale(steps, gain):
     """Differential input span in volts from the top-plate steps and the input gain."""
     if not gain > 0:
         raise RecordError(f"input gain {gain} is not positive")
     return lsb(steps) * 2 ** BITS / gain
+
+
+def transfer(nulls, steps):
+    """Input transfer at the null: offset, gain and curvature.
+
+    Each null is an input in volts, the array code set for it and the
+    residue at the top plates. The held sample is the residue plus what
+    the code took off, and it is fitted by offset + gain (v + t2 v^2 +
+    t3 v^3). Returns offset in volts, gain, (t2, t3) and the largest fit
+    residual in volts.
+    """
+    steps = _checked(steps)
+    mid = 2 ** (BITS - 1)
+    inputs, held = [], []
+    for vin, code, residue in nulls:
+        if not 0 <= code < 2 ** BITS:
+            raise RecordError(f"null code {code} is outside the array")
+        taken = sum((((code >> bit) & 1) - ((mid >> bit) & 1)) * step for bit, step in enumerate(steps))
+        if abs(residue) > 8 * lsb(steps):
+            raise RecordError(f"the residue at {vin} V is {residue * 1e3:.2f} mV, so code {code} is not its null")
+        inputs.append(vin)
+        held.append(residue + taken)
+    inputs, held = numpy.array(inputs, dtype=float), numpy.array(held)
+    if len(inputs) < 5 or len(set(inputs.tolist())) < 5:
+        raise RecordError(f"{len(set(inputs.tolist()))} distinct null inputs, too few for a cubic fit")
+    basis = numpy.column_stack([numpy.ones_like(inputs), inputs, inputs ** 2, inputs ** 3])
+    offset, gain, second, third = numpy.linalg.lstsq(basis, held, rcond=None)[0]
+    if not gain > 0:
+        raise RecordError(f"input gain {gain} at the null is not positive")
+    residual = float(numpy.max(numpy.abs(held - basis @ [offset, gain, second, third])))
+    return float(offset), float(gain), (float(second / gain), float(third / gain)), residual

@@ -9,28 +9,44 @@ from measure import records, weights
 
 VDIFF = 0.4     # differential input of the two gain frames, as in weights.tcl
 CODES = {9: 512, 8: 768, 7: 640}
+NULLS = 6       # null frames, as in weights.tcl
+
+NAMES = (["held_pos", "held_neg", "top_cap_ff"] + [f"{edge}{bit}" for bit in range(10) for edge in ("before", "after")]
+         + [f"{edge}_boundary{bit}" for bit in CODES for edge in ("before", "after")]
+         + [f"null_{name}{index}" for index in range(NULLS) for name in ("code", "input", "residue")])
+
+
+def figures(log):
+    """Gain, bit steps, bridge errors and top-plate capacitance from a weights log."""
+    found = records.measures(log, NAMES)
+    if abs(found["held_pos"] + found["held_neg"]) > 0.05 * abs(found["held_pos"] - found["held_neg"]):
+        raise records.RecordError("the two gain frames differ by more than 5 %, so a frame did not track")
+    if not found["top_cap_ff"] > 0:
+        raise records.RecordError(f"top-plate capacitance {found['top_cap_ff']} fF is not positive")
+    single = [abs(found[f"after{bit}"] - found[f"before{bit}"]) for bit in range(10)]
+    boundaries = {bit: found[f"after_boundary{bit}"] - found[f"before_boundary{bit}"] for bit in CODES}
+    steps = weights.boundary_steps(single, boundaries)
+    nulls = [(found[f"null_input{index}"], int(found[f"null_code{index}"]), found[f"null_residue{index}"])
+             for index in range(NULLS)]
+    offset, gain, curvature, residual = weights.transfer(nulls, steps)
+    result = {"gain": gain, "offset_mv": offset * 1e3, "transfer2": curvature[0], "transfer3": curvature[1],
+              "transfer_fit_mv": residual * 1e3,
+              "held_gain": (found["held_pos"] - found["held_neg"]) / (2 * VDIFF)}
+    result.update({f"step{bit}_v": step for bit, step in enumerate(steps)})
+    result.update({f"single_step{bit}_v": single[bit] for bit in CODES})
+    result["lsb_mv"] = weights.lsb(steps) / gain * 1e3
+    result["full_scale_vpp"] = weights.full_scale(steps, gain)
+    result.update({f"{name}_error_lsb": error for name, error in weights.boundary_errors(steps).items()})
+    result["bridge_error_lsb"] = weights.worst_boundary_error(steps)
+    for bit, code in CODES.items():
+        result[f"code{code}_error_lsb"] = weights.code_boundary_error(boundaries[bit], single)
+    result["top_cap_ff"] = found["top_cap_ff"]
+    return result
 
 
 def main():
-    names = ["held_pos", "held_neg"] + [f"{edge}{bit}" for bit in range(10) for edge in ("before", "after")]
-    names += [f"{edge}_boundary{bit}" for bit in CODES for edge in ("before", "after")]
-    found = records.measures(Path(os.environ["SIGNOFF_DIR"]) / "run.log", names)
-    if abs(found["held_pos"] + found["held_neg"]) > 0.05 * abs(found["held_pos"] - found["held_neg"]):
-        raise records.RecordError("the two gain frames differ by more than 5 %, so a frame did not track")
-    gain = (found["held_pos"] - found["held_neg"]) / (2 * VDIFF)
-    steps = [abs(found[f"after{bit}"] - found[f"before{bit}"]) for bit in range(10)]
-    errors = weights.boundary_errors(steps)
-    print(f"gain = {gain:.6g}")
-    for bit, step in enumerate(steps):
-        print(f"step{bit}_v = {step:.6g}")
-    print(f"lsb_mv = {weights.lsb(steps) / gain * 1e3:.6g}")
-    print(f"full_scale_vpp = {weights.full_scale(steps, gain):.6g}")
-    for name, error in errors.items():
-        print(f"{name}_error_lsb = {error:.4g}")
-    print(f"bridge_error_lsb = {weights.worst_boundary_error(steps):.4g}")
-    for bit, code in CODES.items():
-        step = found[f"after_boundary{bit}"] - found[f"before_boundary{bit}"]
-        print(f"code{code}_error_lsb = {weights.code_boundary_error(step, steps):.4g}")
+    for name, value in figures(Path(os.environ["SIGNOFF_DIR"]) / "run.log").items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
