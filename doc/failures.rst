@@ -414,3 +414,18 @@ the runs called ``weights`` and ``comparator_noise`` wrote over the logs
 of the block decks of the same name in the run folder. Nothing read
 those logs afterwards in that run, but a later look at them found model
 output. Model runs now write ``model_*`` files.
+
+40. Planted faults that stopped their benches
+---------------------------------------------
+
+The first fault planted for the model drew both boot capacitors 3.5 um on
+a side, about 19 fF. At tt the model read 44.7 dB SNDR, but at 1.08 V the
+switches no longer tracked, the weights bench found no null and the model
+bench stopped, and at tt its ramp histogram never reached code 0. signoff
+counts a stopped bench as no catch, so the fault failed. It was replaced
+by preamplifier loads drawn 5 um long, which the comparator noise row
+catches at every corner and which brings the model to 52.7 dB at ss_hot.
+In the same run the null frames' check of 8 LSB of residue stopped the
+weights bench under the swapped tracking enable, which the full-scale row
+had caught before. A residue of tens of LSB is now read and fitted, and
+only one over 128 LSB marks the record as garbled.

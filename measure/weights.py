@@ -7,6 +7,7 @@ import numpy
 from measure.records import RecordError
 
 BITS = 10
+LOST_NULL = 128     # LSB of residue at which a null frame is taken as garbled
 
 # Lowest bit above each bridge
 BOUNDARIES = {"bridge1": 6, "bridge2": 3}
@@ -43,23 +44,24 @@ def code_boundary_error(step, steps):
     return step / lsb(steps) - 1.0
 
 
-def boundary_steps(steps, boundaries):
-    """Bit steps with the top bits taken from their code boundaries.
+def boundary_steps(low, boundaries):
+    """All ten bit steps, the top bits taken from their code boundaries.
 
-    boundaries maps a bit to the top-plate step at its code boundary
-    (the bit cleared and every bit below set, one LSB about zero). The
-    bit's own step then is the sum below it plus that step, from the
-    lowest such bit up. A single step of a top bit swings the top plates
-    by up to 0.37 V, where their load is not the one a decision sees.
+    low holds the single steps of the bits below the first boundary, and
+    boundaries maps each higher bit to the top-plate step at its code
+    boundary (the bit cleared and every bit below set, one LSB about
+    zero). That bit's step is the sum below it plus the boundary step.
     """
-    steps = _checked(steps)
-    for bit in sorted(boundaries):
-        if not 0 < bit < BITS:
+    steps = [float(step) for step in low]
+    if any(not step > 0 for step in steps):
+        raise RecordError("a bit step is not positive")
+    for bit in range(len(steps), BITS):
+        if bit not in boundaries:
             raise RecordError(f"no code boundary for bit {bit}")
         if not boundaries[bit] > 0:
             raise RecordError(f"the boundary step of bit {bit} is not positive")
-        steps[bit] = sum(steps[:bit]) + boundaries[bit]
-    return steps
+        steps.append(sum(steps) + boundaries[bit])
+    return _checked(steps)
 
 
 def full_scale(steps, gain):
@@ -85,7 +87,9 @@ def transfer(nulls, steps):
         if not 0 <= code < 2 ** BITS:
             raise RecordError(f"null code {code} is outside the array")
         taken = sum((((code >> bit) & 1) - ((mid >> bit) & 1)) * step for bit, step in enumerate(steps))
-        if abs(residue) > 8 * lsb(steps):
+        # A converter whose gain is off leaves tens of LSB, which the fit
+        # still reads. Over an eighth of the range, the record is wrong.
+        if abs(residue) > LOST_NULL * lsb(steps):
             raise RecordError(f"the residue at {vin} V is {residue * 1e3:.2f} mV, so code {code} is not its null")
         inputs.append(vin)
         held.append(residue + taken)

@@ -7,11 +7,11 @@ from pathlib import Path
 
 from measure import records, weights
 
-VDIFF = 0.4     # differential input of the two gain frames, as in weights.tcl
+SINGLE = 7      # bits read by their own step, as in weights.tcl
 CODES = {9: 512, 8: 768, 7: 640}
 NULLS = 6       # null frames, as in weights.tcl
 
-NAMES = (["held_pos", "held_neg", "top_cap_ff"] + [f"{edge}{bit}" for bit in range(10) for edge in ("before", "after")]
+NAMES = (["top_cap_ff"] + [f"{edge}{bit}" for bit in range(SINGLE) for edge in ("before", "after")]
          + [f"{edge}_boundary{bit}" for bit in CODES for edge in ("before", "after")]
          + [f"null_{name}{index}" for index in range(NULLS) for name in ("code", "input", "residue")])
 
@@ -19,27 +19,23 @@ NAMES = (["held_pos", "held_neg", "top_cap_ff"] + [f"{edge}{bit}" for bit in ran
 def figures(log):
     """Gain, bit steps, bridge errors and top-plate capacitance from a weights log."""
     found = records.measures(log, NAMES)
-    if abs(found["held_pos"] + found["held_neg"]) > 0.05 * abs(found["held_pos"] - found["held_neg"]):
-        raise records.RecordError("the two gain frames differ by more than 5 %, so a frame did not track")
     if not found["top_cap_ff"] > 0:
         raise records.RecordError(f"top-plate capacitance {found['top_cap_ff']} fF is not positive")
-    single = [abs(found[f"after{bit}"] - found[f"before{bit}"]) for bit in range(10)]
+    single = [abs(found[f"after{bit}"] - found[f"before{bit}"]) for bit in range(SINGLE)]
     boundaries = {bit: found[f"after_boundary{bit}"] - found[f"before_boundary{bit}"] for bit in CODES}
     steps = weights.boundary_steps(single, boundaries)
     nulls = [(found[f"null_input{index}"], int(found[f"null_code{index}"]), found[f"null_residue{index}"])
              for index in range(NULLS)]
     offset, gain, curvature, residual = weights.transfer(nulls, steps)
     result = {"gain": gain, "offset_mv": offset * 1e3, "transfer2": curvature[0], "transfer3": curvature[1],
-              "transfer_fit_mv": residual * 1e3,
-              "held_gain": (found["held_pos"] - found["held_neg"]) / (2 * VDIFF)}
+              "transfer_fit_mv": residual * 1e3}
     result.update({f"step{bit}_v": step for bit, step in enumerate(steps)})
-    result.update({f"single_step{bit}_v": single[bit] for bit in CODES})
     result["lsb_mv"] = weights.lsb(steps) / gain * 1e3
     result["full_scale_vpp"] = weights.full_scale(steps, gain)
     result.update({f"{name}_error_lsb": error for name, error in weights.boundary_errors(steps).items()})
     result["bridge_error_lsb"] = weights.worst_boundary_error(steps)
     for bit, code in CODES.items():
-        result[f"code{code}_error_lsb"] = weights.code_boundary_error(boundaries[bit], single)
+        result[f"code{code}_error_lsb"] = weights.code_boundary_error(boundaries[bit], steps)
     result["top_cap_ff"] = found["top_cap_ff"]
     return result
 

@@ -75,11 +75,22 @@ def test_transfer_fit_recovers_gain_offset_and_curvature(third):
     assert residual < 1e-9
 
 
+def test_transfer_reads_a_residue_of_tens_of_lsb():
+    steps = steps_of()
+    lsb = weights.lsb(steps)
+    rows = []
+    for vin in (-0.7, -0.45, -0.2, 0.2, 0.45, 0.7):
+        code = 512 + round(0.866 * vin / lsb)
+        taken = sum((((code >> bit) & 1) - ((512 >> bit) & 1)) * step for bit, step in enumerate(steps))
+        rows.append((vin, code, vin - taken))
+    assert weights.transfer(rows, steps)[1] == pytest.approx(1.0, rel=1e-9)
+
+
 def test_transfer_rejects_a_code_that_is_not_the_null():
     steps = steps_of()
     rows = nulls_of(0.87, 0.0, 0.0, steps)
     vin, code, residue = rows[2]
-    rows[2] = (vin, code, residue + 20 * weights.lsb(steps))
+    rows[2] = (vin, code, residue + 200 * weights.lsb(steps))
     with pytest.raises(records.RecordError, match="not its null"):
         weights.transfer(rows, steps)
 
@@ -92,19 +103,20 @@ def test_transfer_needs_five_distinct_inputs():
 #--- Boundary steps ---------------------------------------------------------
 
 
-def test_boundary_steps_replace_the_top_bits():
-    single = steps_of(1.0)
-    single[9] += 3.0
-    found = weights.boundary_steps(single, {9: 0.8, 8: 1.0, 7: 1.2})
+def test_boundary_steps_build_the_top_bits():
+    low = steps_of(1.0)[:7]
+    found = weights.boundary_steps(low, {9: 0.8, 8: 1.0, 7: 1.2})
     assert found[7] == pytest.approx(127 + 1.2)
     assert found[8] == pytest.approx(found[7] + 127 + 1.0)
     assert found[9] == pytest.approx(sum(found[:9]) + 0.8)
-    assert found[:7] == single[:7]
+    assert found[:7] == low
+    assert weights.code_boundary_error(0.8, found) == pytest.approx(0.8 / weights.lsb(found) - 1)
 
 
-def test_boundary_steps_reject_a_negative_step():
+@pytest.mark.parametrize("boundaries", [{9: -0.5, 8: 1.0, 7: 1.0}, {9: 1.0, 8: 1.0}])
+def test_boundary_steps_reject_a_negative_or_missing_step(boundaries):
     with pytest.raises(records.RecordError):
-        weights.boundary_steps(steps_of(1.0), {9: -0.5})
+        weights.boundary_steps(steps_of(1.0)[:7], boundaries)
 
 #--- Model runs ---------------------------------------------------------------
 
