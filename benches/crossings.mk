@@ -6,7 +6,7 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_OUT    ?= build/crossings
 CROSSINGS        := ff_hot_low ff_hot_high ss_bcs ff_wcs
 
-CROSSING_BENCHES := comparator comparator_noise settle weights sampler
+CROSSING_BENCHES := comparator comparator_noise settle weights sampler held
 
 #--- Rows that every run must judge --------------------------------------
 
@@ -15,6 +15,7 @@ rows_comparator_noise := comparator_noise comparator_load_noise
 rows_settle           := msb_settle preamp_settle
 rows_weights          := full_scale bridge_weight_error_nominal code512_step input_gain
 rows_sampler          := sampler_thd sampler_stress sampler_drive sampler_gain
+rows_held             := held_drift
 
 #--- Runs -------------------------------------------------------------------
 

@@ -243,6 +243,38 @@ hold one terminal on each rail. The boosted pairs read 1.314 V at
 ff_hot_high and 1.312 V at ff_wcs, and the clock pairs 1.304 V and
 1.308 V.
 
+3.4 Held charge
+~~~~~~~~~~~~~~~
+
+The held bench samples +0.75 V and -0.75 V, sets the array to the code
+nearest each, so the off switches hold the whole input across them, and
+reads the drift of the top plates from the first decision to the end of
+the conversion. Its row ``held_drift`` allows a quarter LSB at the top
+plates, 0.36 mV. It was run on its own at the four crossings with
+``signoff sim benches/crossings.toml held --corner CORNER``, outside
+``make crossings``, and met the row at each, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row
+     - ff_hot_low
+     - ff_hot_high
+     - ss_bcs
+     - ff_wcs
+   * - held_drift (mV)
+     - 0.010
+     - 0.021
+     - 0.017
+     - 0.012
+
+Before the held bench existed, copies of the first run's sampler deck
+were run by hand at ff_hot_high and at tt. They read the change of the
+held top plates from 6.25 ns to 125 ns after the sampling instant, with
+the array at mid code, and saw up to 0.37 mV at ff_hot_high and 0.61 mV
+at tt. That sampler has since changed.
+
 4. Misses of the first run
 --------------------------
 
@@ -287,14 +319,5 @@ The following were not run at the crossings:
 - the ramp, power and range benches, which are whole-converter or
   mismatch benches
 - the comparator noise at -40 C at ss_bcs, since both noise rows fix 85 C
-- any row on the held charge over a conversion, because the sampler bench
-  reads each sample 6.25 ns into the hold
-
-For a first look at the held charge, copies of the first run's sampler
-deck were run by hand with ngspice at ff_hot_high and at tt, with one
-added measure. It reads the change of the held top plates from 6.25 ns to
-125 ns after the sampling instant, worst of 63 frames. The differential
-moved by at most 0.37 mV at ff_hot_high and 0.61 mV at tt, and the common
-mode by 0.25 mV and 0.12 mV. The differential change is smaller at the
-fast, hot corner, so it is not leakage of the held charge. That sampler
-has since changed, and the measure was not repeated.
+- the model, logic and flow benches, which take their corners from the
+  sign-off configuration or bear no corner
