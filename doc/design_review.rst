@@ -39,7 +39,9 @@ array. The status column says what the latest run showed.
      - ``weights`` at every corner. In ``signoff sim`` runs of the first
        cut at tt, the enable timing alone moved the input gain from
        0.883 to 0.858 (failure note 3), so the
-       bench follows the converter's timing.
+       bench follows the converter's timing. The gain is now read at the
+       null, and ``model_agreement`` holds the model within 1 LSB of the
+       transistors at every corner (M1).
    * - R3
      - Sampler distortion, comparator offset and comparator noise had
        no bench at the model's corners, and a triode preamplifier tail
@@ -66,10 +68,10 @@ array. The status column says what the latest run showed.
        the slow-corner clock-to-output of the logic.
      - moderate
      - DAC, references and preamplifier budgeted together at 3.6 ns.
-       The d_cosim outputs carry 0.43 ns, the sg13g2_dfrbp_1 clock to
-       output at slow_1p08V_125C.
+       The d_cosim outputs carry 0.80 ns, the routed logic's clock pin
+       to dac at slow_1p08V_125C with the 5 % derate (M3).
      - ``settle`` row ``preamp_settle`` (clock edge to the preamplifier
-       output within 0.25 LSB, at most 4.9 ns) at every corner: 4.23 ns
+       output within 0.25 LSB, at most 4.9 ns) at every corner: 4.60 ns
        at worst, at ss_cold, with the drawn array's wider drivers
        (failure note 27).
    * - R6
@@ -86,10 +88,7 @@ array. The status column says what the latest run showed.
      - moderate
      - One ramp transient per corner, power at tt only, faults aimed at
        short benches.
-     - ``ramp`` CPU time on one thread in the clean-clone CI run,
-       160 s at tt and 172 s at ff_cold, the longest. The spec benches
-       took 852 s and the planted fault 104 s on 8 cores, and the whole
-       run 1045 s.
+     - The clean-clone CI run: @@R7@@
    * - R8
      - With the P bottom plates following the code, a positive input
        converged to code 0.
@@ -207,3 +206,56 @@ The failure notes give the cause and fix of each.
      - ``make`` in the clean clone of the CI run printed the eight codes
        and the ramp rows, ``model_agreement`` among them as not
        measured, and ended with status 0.
+
+Review of the model, logic and flow
+-----------------------------------
+
+The model, its parameter benches, the logic bench and the flow were read
+against the transistor runs at the four corners. Each finding below was
+repaired, and the failure notes give the cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - M1
+     - The model missed the transistors by 3 LSB at both ends of the
+       ramp at tt. It was given the input at the pins, which the sampler
+       kicks by 0.4 % at the sampling edge, against a gain read at the
+       sources.
+     - serious
+     - The ramp records the sources (failure note 35).
+     - ``ramp`` row ``model_agreement`` at every corner: 1, 0, 1 and 0 LSB at tt, ss_hot, ss_cold and ff_cold, met.
+   * - M2
+     - At ss_cold the model's histogram read +1.8 LSB of DNL at code 512,
+       where the weights bench read -0.20 LSB. Bit 9's single step swings
+       the top plates to 0.37 V, where their load differs.
+     - serious
+     - Bits 7 to 9 are weighted from their code boundaries, read one LSB
+       about zero (failure note 38).
+     - ``model`` figure ``dnl_worst_lsb`` at every corner, +0.20, -0.23, -0.25 and +0.43 LSB, with its noise on.
+   * - M3
+     - The logic's clock-to-output in every converter bench left out the
+       routed clock tree, 0.35 ns at the slow corner.
+     - moderate
+     - 0.80 ns from the flow (failure note 36).
+     - ``settle`` row ``preamp_settle`` at every corner: 4.60 ns at worst, at ss_cold, of 4.9 ns. The flow bench's setup slack of 0.114 ns at slow holds the 0.9 ns output budget.
+   * - M4
+     - The model's third harmonic read 14 dB under the sampler's, because
+       the fifth-order term was taken alone.
+     - moderate
+     - The terms are solved from the top order down (failure note 37).
+     - ``tests/test_model.py`` recovers four known terms with both
+       signs, and the fifth order's share of the third harmonic.
+   * - M5
+     - A planted fault that stops a bench is no catch. The boot
+       capacitor fault stopped the model bench at three corners.
+     - moderate
+     - Preamplifier loads drawn short, caught by the noise bench, which
+       also takes the model to 52.7 dB at ss_hot (failure note 40).
+     - ``faults`` in the CI run: the three faults of ``signoff/espsar.toml`` caught.

@@ -21,13 +21,16 @@ of the 80 MHz bit clock (3 track, 10 decide, 3 reset).
 
 Every analog block exists as transistors, and the capacitor array is drawn,
 extracted and put back into every bench of the converter. The other blocks
-are simulated from their schematics. The model, the logic bench and the
-logic flow are not built yet. What is open is listed in `signoff/pending`.
+are simulated from their schematics. A timed real-number model takes its
+parameters from block benches at each corner and gives the SNDR, and the
+logic is checked around it and taken through the kit's stock OpenROAD flow.
+The datasheet is `doc/datasheet.rst`. What is open is listed in
+`signoff/pending`.
 
 ## 1 Results
 
 The figures below come from one whole `.ci/run` of this tree in a clean
-clone (section 7). Each names the bench that made it, and the last column
+clone (section 8). Each names the bench that made it, and the last column
 says which netlist of the capacitor array the bench ran. A bench is run
 alone with `signoff sim signoff/espsar.toml BENCH --corner CORNER`.
 Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
@@ -35,41 +38,60 @@ Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench | Array |
 |---|---|---|---|---|---|---|---|
-| Ramp, worst endpoint-fit error (LSB) | 0.70 | 0.93 | 0.79 | 0.68 | 2 | ramp | extracted |
-| Ramp, first and last code | 78, 944 | 80, 942 | 80, 942 | 75, 948 | | ramp | extracted |
+| SNDR at 2.408 MHz, 1.6 Vpp, model (dB) | 59.95 | 59.36 | 59.68 | 59.46 | at least 56 | model | extracted |
+| SFDR, model (dBc) | 75.9 | 81.6 | 71.6 | 67.1 | 72, stretch | model | extracted |
+| ENOB, model (bits) | 9.67 | 9.57 | 9.62 | 9.58 | | model | extracted |
+| Worst DNL and INL, model histogram (LSB) | +0.20, -0.36 | -0.23, -0.25 | -0.25, +0.50 | +0.43, -0.79 | | model | extracted |
+| Missing codes, model histogram | 0 | 0 | 0 | 0 | | model | extracted |
+| Model less transistors on the ramp, worst (LSB) | 1 | 0 | 1 | 0 | 1 | ramp | extracted |
+| Ramp, worst endpoint-fit error (LSB) | 0.43 | 0.00 | 0.71 | 0.57 | 2 | ramp | extracted |
+| Ramp, first and last code | 78, 945 | 81, 942 | 80, 942 | 75, 948 | | ramp | extracted |
 | Input span (Vpp, differential) | 1.70 | 1.71 | 1.71 | 1.69 | at least 1.6 | weights | extracted |
-| Input gain, top plates over input | 0.866 | 0.868 | 0.873 | 0.863 | | weights | extracted |
-| Bridge weight error, no mismatch (LSB) | 0.04 | 0.20 | 0.19 | 0.21 | | weights | extracted |
+| Input gain at the null, top plates over input | 0.866 | 0.869 | 0.868 | 0.862 | | weights | extracted |
+| Bridge weight error, no mismatch (LSB) | 0.04 | 0.20 | 0.19 | 0.22 | | weights | extracted |
 | Code-512 step, DNL at the MSB boundary (LSB) | -0.01 | -0.20 | -0.20 | +0.22 | | weights | extracted |
-| MSB settling to 0.25 LSB from the clock edge (ns) | 2.45 | 3.32 | 3.36 | 2.01 | 5 | settle | extracted |
-| Preamplifier output within 0.25 LSB (ns) | 2.93 | 3.95 | 4.23 | 2.71 | 4.9 (plan) | settle | extracted |
+| MSB settling to 0.25 LSB from the clock edge (ns) | 2.82 | 3.69 | 3.73 | 2.38 | 5 | settle | extracted |
+| Preamplifier output within 0.25 LSB (ns) | 3.30 | 4.32 | 4.60 | 3.08 | 4.9 (plan) | settle | extracted |
 | Sampler THD at 2.408 MHz (dBc) | -73.2 | -74.2 | -76.6 | -73.2 | -67 (plan) | sampler | extracted |
 | Bootstrap device stress (V) | 1.20 | 1.12 | 1.16 | 1.32 | 1.32 (plan) | sampler | extracted |
 | Switch gate drive at the end of track (V) | 1.06 | 0.96 | 0.96 | 1.15 | at least 0.9 (plan) | sampler | extracted |
+| Held top plates, drift over a conversion (mV) | @@H1@@ | @@H2@@ | @@H3@@ | @@H4@@ | 0.36 (own) | held | extracted |
 | Comparator delay at 1 mV overdrive (ns) | 0.52 | 0.96 | 0.94 | 0.31 | 3 | comparator | none |
 | Largest overdrive behind that delay (mV) | 0.94 | 0.95 | 0.95 | 0.93 | 1 | comparator | none |
 | Preamplifier gain | 8.2 | 6.7 | 7.7 | 10.1 | at least 6 (plan) | comparator | none |
 | Comparator noise at 85 C, .noise estimate (mV rms) | 0.26 | 0.28 | 0.28 | 0.24 | 0.5 | comparator_noise | none |
 | Load resistors' share of that noise (mV rms) | 0.19 | 0.27 | 0.27 | 0.14 | at least 0.03 | comparator_noise | none |
-| Analog power at 5 MS/s, 1.6 Vpp input (uW) | 114 | | | | 350 of 500 | power | extracted |
+| Analog power at 5 MS/s, 1.6 Vpp input (uW) | 114.6 | | | | 350 of 500 | power | extracted |
+| Logic power, routed, typical library, 80 MHz (uW) | 194.0 | | | | | power | none |
+| Total power at 5 MS/s (uW) | 308.6 | | | | 500 | power | extracted |
+| Logic: failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic | none |
+| Logic flow: setup and hold slack (ns), route violations | 0.114, 0.216, 0 | | | | at least 0, 0 | flow | none |
+
+The model's figures come from its own block decks at each corner, on the
+extracted array. The worst SNDR is 59.36 dB at ss_hot, so the stretch row
+of 59 dB is met too, while the stretch SFDR of 72 dBc is missed at
+ss_cold and ff_cold, where the third harmonic of the input transfer
+leads. The logic and flow rows bear no corner and are printed under tt.
+The flow times its slow and fast libraries in one run: the setup slack is
+the slow corner's and the hold slack the fast corner's.
 
 The bootstrap stress reads exactly 1.32 V at ff_cold, because a few
 devices, such as the gate-pull-down cascode from its gate to its bulk,
 hold the whole supply. The switching pairs stay at least 9 mV below
 it there. The analog power rose from 70 uW in the first cut, and the
 clock-pin load of the sampler (failure note 21) accounts for about 45 uW
-of it at tt. The settle bench's operating point is still reached through ngspice's
-transient fallback at one corner or more, as signoff notes. The measured
-track starts after a 100 ns hold from that point, which sets every node
-again (failure note 28).
+of it at tt. The logic power, 194 uW, is over the plan's 150 uW. A run
+of the flow script's power report with no input activity, outside CI,
+read 143 uW, the clock pins of 27 flip-flops and the clock tree. The settle bench's operating point is still
+reached through ngspice's transient fallback at one corner or more, as
+signoff notes. The measured track starts after a 100 ns hold from that
+point, which sets every node again (failure note 28).
 
 The comparator noise is an estimate from `.noise` of the preamplifier with
 its latch load at 85 C, because ngspice has no periodic noise analysis.
 The sampler THD is read with the comparator off, as in track (failure note
-11). Total power is not reported yet, because the logic share must come
-from the routed netlist's power report. The code-512 step is the DNL at
-the MSB boundary as a conversion takes it, which the model will carry
-(failure note 20).
+11). The code-512 step is the DNL at the MSB boundary as a conversion
+takes it, and the model weights bit 9 from it (failure note 38).
 
 ## 2 Mismatch
 
@@ -143,7 +165,39 @@ took 6 s, LVS 1 s and extraction 1 s. The planted fault
 the top-plate trunks, is caught by the row of top-plate coupling to the
 lower sections.
 
-## 4 Crossings and the long ramp
+## 4 Model, logic and flow
+
+The timed real-number model, `model/espsar_model.sv`, holds the sampler,
+the array and the comparator as equations and runs them in the converter's
+16-clock frame at 80 MHz. It runs in Icarus Verilog, which has real ports
+and four-state values and needs no C++ build. The `model` bench runs the
+weights, sampler, comparator and comparator_noise decks in its own folder
+at each corner, writes the parameter file and prints which bench gave
+each parameter. It then converts a coherent 4096-point record at bin 1973
+(2.408 MHz) and 1.6 Vpp, splits the noise and distortion into a budget at
+the input, and converts a ramp of 64 hits per code for the histogram. The
+ramp bench runs the same model with its noise off on its own eight
+sampled inputs, with parameters from its own block decks, and prints the
+worst code difference. The equations and the source of every parameter
+are in section 8 of the datasheet.
+
+The `logic` bench runs `rtl/sar_logic.sv` in Icarus against the model's
+front end and, beside it, the whole model on the same clock and input,
+both noise-free, on 12,104 frames of edge and random inputs. It checks every
+code against the model's noise-free decision and the frame's timing on
+every clock. The reset test starts every flip-flop unknown, holds reset
+with an unknown comparator input, and counts every unknown output bit on
+every edge for three frames after reset.
+
+`flow/sar_logic.tcl` runs the kit's stock OpenROAD flow on the logic
+with sg13g2_stdcell at 80 MHz, with the slow and fast libraries and a 5 %
+derate, and then times the routed result at both corners. The power bench
+runs the same script again in its own folder and adds the logic's power
+from the routed netlist at the typical library to the transistors' analog
+power. The stated activity is half a toggle a cycle on the comparator
+input, an upper bound, with reset static.
+
+## 5 Crossings and the long ramp
 
 `make crossings` runs the shortest bench of each block at four corners
 where the ranges cross (fast and hot at low and at high supply, and
@@ -157,14 +211,18 @@ error into a bow, a step at code 512 and the rest. Run on this tree before the p
 a bow of -0.21 LSB, and a residue of 0.79 LSB, within the quantisation of
 64 points. On the first drawn array the step was +0.57 LSB.
 
-Not run yet: the model and its SNDR and agreement rows, the logic bench
-and flow, mismatch samples at any corner but tt, the comparator noise at
--40 C (both noise rows run at 85 C), any bench that reads the drift of the
-held top plates over a whole conversion at fast and hot corners (listed in
-`signoff/pending` as `held_charge`), and the ramp, power and range benches
-at the crossings.
+The held bench, which reads the drift of the held top plates over a
+conversion, was also run by hand at the four crossings and read at most
+0.021 mV, at ff_hot_high (`doc/crossings.rst`, section 3.4). The long ramp
+was not run again after the model work, whose changes to the converter
+are the logic's clock-to-output and the input read at the sources.
 
-## 5 Ports
+Not run yet: mismatch samples at any corner but tt, the model under
+mismatch (its SNDR row runs at the four corners without mismatch), the
+comparator noise at -40 C (both noise rows run at 85 C), and the ramp,
+power, range and model benches at the crossings.
+
+## 6 Ports
 
 The IP has the ports below.
 
@@ -178,12 +236,13 @@ The IP has the ports below.
 | valid | output | high for one clock when data changes |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 
-## 6 Building and testing
+## 7 Building and testing
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim,
-Verilator, Magic with the SG13G2 kit, tclsh, GNU make and Python 3 with
-numpy, pytest and the KLayout module (matplotlib only for the waveform
-plot, the KLayout program only for the layout picture). Only a run whose
+Verilator, Icarus Verilog, Magic with the SG13G2 kit, OpenROAD with Yosys
+and the kit's stock flow scripts ($FLOW_HOME), tclsh, GNU make and Python 3
+with numpy, pytest and the KLayout module (matplotlib only for the plots,
+the KLayout program only for the layout picture). Only a run whose
 last line is SIGNOFF PASS is signed off. Two commands do the work:
 
 - `make` builds the netlists, the logic library and the array's GDS, and
@@ -199,18 +258,20 @@ last line is SIGNOFF PASS is signed off. Two commands do the work:
 |---|---|
 | cells | one SPICE subcircuit for each block, and the top level `espsar.spice` |
 | layout | the array's Magic script, its picture and the own rule script |
-| rtl | SAR logic, its d_cosim wrapper and the ngspice bridges |
+| rtl | SAR logic, its d_cosim wrapper, the ngspice bridges, its testbench and reset test |
+| model | timed real-number model and the testbench that converts a list of inputs |
+| flow | the logic's flow script and constraints |
 | benches | ngspice testbenches, and the crossings' corners and make rules |
 | measure | measurement code run after the benches, product code with tests |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | measurement and rule tests, planted faults and test inputs |
-| doc | design review, failure notes, crossings and plots |
+| doc | datasheet, design review, failure notes, crossings and plots |
 
 `cells/cdac.spice`, `cells/cdac_driver.spice`, `cells/buffers.spice` and
 `benches/weights.sp` are typed out by the Tcl script of the same name beside
 each, and say so. The other cells are hand-written.
 
-## 7 Run time
+## 8 Run time
 
 The clean-clone `.ci/run` behind these figures took 1045 s of wall time
 on 8 cores, with an empty HOME. Within it, the spec benches of
@@ -220,7 +281,7 @@ ramp transient on one thread took 160 s of CPU at tt, 150 s at ss_hot,
 163 s at ss_cold and 172 s at ff_cold (the `cpu_s` figure of the ramp
 bench). `make crossings` took 19 minutes on one core.
 
-## 8 Converter waveforms at tt
+## 9 Converter waveforms at tt
 
 The plot below is one frame of the ramp at tt from the CI run behind
 section 1, made with `python3 -m measure.plot_waves` on the run folder
@@ -238,7 +299,7 @@ above Vrefp, by its neighbouring lines before its driver pulls it back.
 
 ![One frame of the ramp at tt](doc/waves_tt.png)
 
-## 9 References
+## 10 References
 
 - A 14-bit High Speed 125MS/s Low Power SAR ADC using Dual Split Capacitor
   DAC Architecture in 90nm CMOS Technology, sections III.B to III.E
