@@ -693,4 +693,8 @@ capacitor array is extracted by Magic with capacitance only and is
 simulated in every bench of the converter. The other blocks are
 simulated from their schematics, with estimated wire loads.
 
-@@RUN@@
+Every figure of this datasheet comes from one clean-clone CI run of
+commit 190ba60 (``.ci/run``, which builds everything and runs ``signoff
+run`` on ``signoff/espsar.toml`` and ``signoff/cdac.toml``). It took
+1366 s on 8 cores and ended with SIGNOFF PASS for both configurations.
+The curves of section 6 were drawn from that run's folders.

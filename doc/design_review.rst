@@ -88,7 +88,10 @@ array. The status column says what the latest run showed.
      - moderate
      - One ramp transient per corner, power at tt only, faults aimed at
        short benches.
-     - The clean-clone CI run: @@R7@@
+     - The clean-clone CI run of commit 190ba60 took 1366 s on 8 cores:
+       spec benches 1100 s, planted faults 142 s. One ramp bench run,
+       which now also runs the model's block decks, took 417 s of CPU at
+       ff_cold, the longest.
    * - R8
      - With the P bottom plates following the code, a positive input
        converged to code 0.

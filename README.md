@@ -55,7 +55,7 @@ Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 | Sampler THD at 2.408 MHz (dBc) | -73.2 | -74.2 | -76.6 | -73.2 | -67 (plan) | sampler | extracted |
 | Bootstrap device stress (V) | 1.20 | 1.12 | 1.16 | 1.32 | 1.32 (plan) | sampler | extracted |
 | Switch gate drive at the end of track (V) | 1.06 | 0.96 | 0.96 | 1.15 | at least 0.9 (plan) | sampler | extracted |
-| Held top plates, drift over a conversion (mV) | @@H1@@ | @@H2@@ | @@H3@@ | @@H4@@ | 0.36 (own) | held | extracted |
+| Held top plates, drift over a conversion (mV) | 0.012 | 0.015 | 0.014 | 0.011 | 0.36 (own) | held | extracted |
 | Comparator delay at 1 mV overdrive (ns) | 0.52 | 0.96 | 0.94 | 0.31 | 3 | comparator | none |
 | Largest overdrive behind that delay (mV) | 0.94 | 0.95 | 0.95 | 0.93 | 1 | comparator | none |
 | Preamplifier gain | 8.2 | 6.7 | 7.7 | 10.1 | at least 6 (plan) | comparator | none |
@@ -218,9 +218,10 @@ was not run again after the model work, whose changes to the converter
 are the logic's clock-to-output and the input read at the sources.
 
 Not run yet: mismatch samples at any corner but tt, the model under
-mismatch (its SNDR row runs at the four corners without mismatch), the
-comparator noise at -40 C (both noise rows run at 85 C), and the ramp,
-power, range and model benches at the crossings.
+mismatch (its SNDR row runs at the four corners without mismatch), a
+noise row at -40 C (both noise rows run at 85 C, while the model bench
+reads the noise at its corner's own temperature), and the ramp, power,
+range and model benches at the crossings.
 
 ## 6 Ports
 
@@ -273,29 +274,33 @@ each, and say so. The other cells are hand-written.
 
 ## 8 Run time
 
-The clean-clone `.ci/run` behind these figures took 1045 s of wall time
-on 8 cores, with an empty HOME. Within it, the spec benches of
-`signoff/espsar.toml` took 852 s and its planted fault 104 s, and
-`signoff/cdac.toml` took 51 s for its benches and 16 s for its fault. One
-ramp transient on one thread took 160 s of CPU at tt, 150 s at ss_hot,
-163 s at ss_cold and 172 s at ff_cold (the `cpu_s` figure of the ramp
-bench). `make crossings` took 19 minutes on one core.
+The clean-clone `.ci/run` behind these figures, of commit 190ba60, took
+1366 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
+PASS for both configurations. Within it, the spec benches of
+`signoff/espsar.toml` took 1100 s and its three planted faults 142 s, and
+`signoff/cdac.toml` took 63 s for its benches and 20 s for its fault.
+One ramp bench run on one thread took 371 s of CPU at tt, 369 s at ss_hot,
+389 s at ss_cold and 417 s at ff_cold (its `cpu_s` figure), of which about
+160 s is the converter transient and the rest the block decks of the
+model's agreement. A model bench run takes about 4 minutes a corner.
+`make crossings` took 19 minutes on one core before the held bench was
+added to it.
 
 ## 9 Converter waveforms at tt
 
 The plot below is one frame of the ramp at tt from the CI run behind
 section 1, made with `python3 -m measure.plot_waves` on the run folder
 `build/signoff/espsar/spec/ramp/tt` from 240 ns to 460 ns. Track ends at
-255.7 ns, when the decide enable rises and the top plates step by the
+256.2 ns, when the decide enable rises and the top plates step by the
 tracking group's return. Ten strobes follow, one in the low half of each
-decide cycle, the first at 261.5 ns. The first decision clears the MSB,
-and p9 and n9 cross at 268.4 ns. At every strobe the top-plate common
+decide cycle, the first at 261.6 ns. The first decision clears the MSB,
+and p9 and n9 cross at 268.8 ns. At every strobe the top-plate common
 mode lies between 0.589 and 0.591 V, with short spikes at the
 bottom-plate edges that are over before the strobe. Each decision is held
 until the next strobe, and the enable falls at the edge that registers the
-code. The same frame at ss_cold was also looked at. There the common-mode
-spike at the MSB transition reaches 0.78 V, and p0 is pushed to 1.15 V,
-above Vrefp, by its neighbouring lines before its driver pulls it back.
+code. In the same frame at ss_cold the common-mode spike at the MSB
+transition reaches 0.78 V, and p0 is pushed to 1.15 V, above Vrefp, by
+its neighbouring lines before its driver pulls it back.
 
 ![One frame of the ramp at tt](doc/waves_tt.png)
 
