@@ -4,10 +4,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from measure import array_caps, records, weights
+from measure import array_caps, decks, records, weights
 
 DECK = Path("benches/array.sp")
 OPTIONS = "reltol=1e-4 method=gear"
@@ -84,24 +83,17 @@ def names():
     return [f"{edge}{suffix}" for suffix in suffixes for edge in ("before", "after")]
 
 
+# A singular matrix that gmin stepping then clears is only a warning
+FAILURE = re.compile(r"(?im)^.*(?:error|cannot open|timestep too small|aborted|failed|iteration limit).*$")
+
+
 def run_deck(folder):
     words = {
         "SIGNOFF_HEADER": os.environ["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT": str(Path.cwd()), "OPTIONS": OPTIONS, "FIRST": f"{FIRST:.4g}",
         "STOP": f"{FIRST + SETTLE + 0.5e-9:.4g}", "DRIVERS": drivers(), "RUNS": runs(),
     }
-    text = re.sub(r"\$([A-Z_]+)", lambda match: words.get(match[1], match[0]), DECK.read_text())
-    deck = folder / "array.sp"
-    deck.write_text(text)
-    log = folder / "array.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    # A singular matrix that gmin stepping then clears is only a warning
-    problems = re.findall(r"(?im)^.*(?:error|cannot open|timestep too small|aborted|failed|iteration limit).*$", output)
-    if done.returncode or problems:
-        raise records.RecordError(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {log}")
-    return log
+    return decks.run_template(DECK, folder, words, FAILURE)
 
 
 def main():

@@ -47,14 +47,31 @@ def assemble(deck, folder):
     return target
 
 
-def run(deck, folder):
-    """Runs a deck through ngspice in folder and returns its log text."""
-    target = assemble(deck, folder)
-    log = target.with_suffix(".log")
+def ngspice(deck, failure=FAILURE):
+    """Runs a deck that lies in its run folder and returns its log path.
+
+    Any log line that failure matches voids the run, as does a non-zero
+    exit.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    problems = FAILURE.findall(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    problems = failure.findall(log.read_text(errors="replace"))
     if done.returncode or problems:
-        raise RecordError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(problems[:3])}; see {log}")
+        raise RecordError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(problems[:3])}; see {log}")
     return log
+
+
+def run(deck, folder):
+    """Runs a project deck through ngspice in folder and returns its log."""
+    return ngspice(assemble(deck, folder))
+
+
+def run_template(template, folder, words, failure=FAILURE):
+    """Fills the $NAME words of a template deck, runs it in folder and returns its log."""
+    template = Path(template)
+    text = re.sub(r"\$(\w+)", lambda match: words.get(match[1], match[0]), template.read_text())
+    deck = Path(folder) / template.name
+    deck.write_text(text)
+    return ngspice(deck, failure)

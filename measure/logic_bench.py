@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import records
+from measure import model, records
 
 BENCH_SOURCES = ["model/espsar_model.sv", "rtl/sar_logic.sv", "rtl/sar_logic_bench.sv"]
 RESET_SOURCES = ["rtl/sar_logic.sv", "rtl/sar_logic_reset.sv"]
@@ -103,7 +103,7 @@ def main():
     total = {"frames": 0, "failures": 0}
     for name, values in PARAMETER_SETS.items():
         parameters = folder / f"parameters_{name}.txt"
-        parameters.write_text("".join(f"{key} {value:.9e}\n" for key, value in values.items()))
+        model.write_parameters(parameters, values)
         log = simulate(bench, f"logic_bench_{name}", [f"+parameters={parameters}"] + switches)
         found = counts(log, ["frames", "failures"])
         if found["frames"] == 0:

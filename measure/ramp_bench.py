@@ -4,12 +4,10 @@
 
 import argparse
 import os
-import re
 import resource
-import subprocess
 from pathlib import Path
 
-from measure import conversion, linearity, model, records
+from measure import conversion, decks, linearity, model, records
 
 DECK = Path("benches/ramp.sp")
 FIRST = 255.8e-9          # sampling instant of the first scored frame, from the logic timing
@@ -26,16 +24,7 @@ def run_deck(folder, frames, low, high):
         "ROOT": str(Path.cwd()), "OPTIONS": OPTIONS, "FIRST": f"{FIRST:.6g}", "STOP": f"{stop:.6g}",
         "FRAMES": str(frames), "LOW": f"{low:.6g}", "HIGH": f"{high:.6g}",
     }
-    text = re.sub(r"\$(\w+)", lambda match: words.get(match[1], match[0]), DECK.read_text())
-    deck = folder / "ramp.sp"
-    deck.write_text(text)
-    log = folder / "ramp.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    problems = re.findall(r"(?im)^.*(?:error|cannot open|timestep too small|singular matrix|aborted).*$", output)
-    if done.returncode or problems:
-        raise records.RecordError(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {log}")
+    decks.run_template(DECK, folder, words)
     return folder / "ramp.txt"
 
 
