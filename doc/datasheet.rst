@@ -420,8 +420,9 @@ a measurement of the clocked comparator.
 4.3 Mismatch
 ~~~~~~~~~~~~
 
-Twenty fixed-seed mismatch samples are drawn at tt for the rows below.
-Each sample draws the kit's MOS, resistor and MIM mismatch.
+Twenty fixed-seed mismatch samples are drawn at tt for the rows below,
+and five for the model's SNDR, whose block decks all run on the same
+sample. Each sample draws the kit's MOS, resistor and MIM mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -472,10 +473,15 @@ Each sample draws the kit's MOS, resistor and MIM mismatch.
      - +0.114
      - ±10
      - extracted
+   * - SNDR at 2.408 MHz, five samples (dB)
+     - 59.52
+     - 59.16
+     - at least 56
+     - model
 
 The worst is the sample furthest toward its limit. The DNL at code 512
-spans -0.63 to +0.78 LSB over the samples. The model's SNDR was not run
-under mismatch.
+spans -0.63 to +0.78 LSB over the samples, and the SNDR from 59.16 to
+59.68 dB.
 
 4.4 Noise and distortion budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -694,7 +700,7 @@ simulated in every bench of the converter. The other blocks are
 simulated from their schematics, with estimated wire loads.
 
 Every figure of this datasheet comes from one clean-clone CI run of
-commit 190ba60 (``.ci/run``, which builds everything and runs ``signoff
+commit 95868e0 (``.ci/run``, which builds everything and runs ``signoff
 run`` on ``signoff/espsar.toml`` and ``signoff/cdac.toml``). It took
-1366 s on 8 cores and ended with SIGNOFF PASS for both configurations.
+1486 s on 8 cores and ended with SIGNOFF PASS for both configurations.
 The curves of section 6 were drawn from that run's folders.

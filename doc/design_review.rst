@@ -81,17 +81,20 @@ array. The status column says what the latest run showed.
      - 45 fF units, Cp1 known to 3 fF after extraction.
      - ``weights`` with 20 fixed-seed mismatch samples at tt, row
        ``bridge_weight_error``: worst 0.25 LSB of the 1 LSB limit on
-       the extracted array.
+       the extracted array. ``model`` with 5 samples at tt, row
+       ``sndr_mismatch``: worst 59.16 dB of the 56 dB limit.
    * - R7
      - Nine converter transients and faults that rerun the ramp at
        every corner do not fit 30 minutes of CI.
      - moderate
      - One ramp transient per corner, power at tt only, faults aimed at
        short benches.
-     - The clean-clone CI run of commit 190ba60 took 1366 s on 8 cores:
-       spec benches 1100 s, planted faults 142 s. One ramp bench run,
-       which now also runs the model's block decks, took 417 s of CPU at
-       ff_cold, the longest.
+     - The clean-clone CI run of commit 95868e0 took 1486 s on 8 cores:
+       spec benches 1248 s, planted faults 124 s. One ramp bench run,
+       which now also runs the model's block decks, took 416 s of CPU at
+       ff_cold, the longest. The first run with the model took 2238 s,
+       until the weights deck was halved and the model's fault was aimed
+       at the noise bench.
    * - R8
      - With the P bottom plates following the code, a positive input
        converged to code 0.

@@ -95,8 +95,9 @@ takes it, and the model weights bit 9 from it (failure note 38).
 
 ## 2 Mismatch
 
-The rows below draw 20 fixed-seed mismatch samples at tt in the same run.
-The input range is half the full scale less the input-referred offset of
+The rows below draw 20 fixed-seed mismatch samples at tt in the same run,
+and the model's SNDR row draws 5, each with its block decks on the same
+sample. The input range is half the full scale less the input-referred offset of
 the sampler and comparator, from the range bench, which converts code 0
 and code 1023 and runs the comparator bench on the same sample.
 
@@ -111,6 +112,7 @@ and code 1023 and runs the comparator bench on the same sample.
 | Sampler THD at 2.408 MHz (dBc) | -73.3 | -72.7 | -67 (plan) | sampler |
 | Sampler held offset (mV) | +0.015 | +0.114 | ±10 (own) | sampler |
 | Input range, half full scale less offset (V) | 0.849 | 0.840 | at least 0.8 | range |
+| SNDR at 2.408 MHz, model, 5 samples (dB) | 59.52 | 59.16 | at least 56 (own) | model |
 
 The worst of each row is the sample furthest from its limit's side. The
 comparator offset ranges from -6.2 to +11.9 mV over the 20 samples, and
@@ -217,9 +219,8 @@ conversion, was also run by hand at the four crossings and read at most
 was not run again after the model work, whose changes to the converter
 are the logic's clock-to-output and the input read at the sources.
 
-Not run yet: mismatch samples at any corner but tt, the model under
-mismatch (its SNDR row runs at the four corners without mismatch), a
-noise row at -40 C (both noise rows run at 85 C, while the model bench
+Not run yet: mismatch samples at any corner but tt, more than five
+mismatch samples of the model, a noise row at -40 C (both noise rows run at 85 C, while the model bench
 reads the noise at its corner's own temperature), and the ramp, power,
 range and model benches at the crossings.
 
@@ -274,17 +275,19 @@ each, and say so. The other cells are hand-written.
 
 ## 8 Run time
 
-The clean-clone `.ci/run` behind these figures, of commit 190ba60, took
-1366 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
+The clean-clone `.ci/run` behind these figures, of commit 95868e0, took
+1486 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
 PASS for both configurations. Within it, the spec benches of
-`signoff/espsar.toml` took 1100 s and its three planted faults 142 s, and
-`signoff/cdac.toml` took 63 s for its benches and 20 s for its fault.
-One ramp bench run on one thread took 371 s of CPU at tt, 369 s at ss_hot,
-389 s at ss_cold and 417 s at ff_cold (its `cpu_s` figure), of which about
+`signoff/espsar.toml` took 1248 s and its three planted faults 124 s, and
+`signoff/cdac.toml` took 53 s for its benches and 17 s for its fault.
+One ramp bench run on one thread took 404 s of CPU at tt, 382 s at ss_hot,
+413 s at ss_cold and 416 s at ff_cold (its `cpu_s` figure), of which about
 160 s is the converter transient and the rest the block decks of the
 model's agreement. A model bench run takes about 4 minutes a corner.
-`make crossings` took 19 minutes on one core before the held bench was
-added to it.
+The first clean-clone run with the model took 2238 s, with the weights
+deck at a 20 ps step over 24 frames and a planted fault that reran the
+model at every corner. `make crossings` took 19 minutes on one core
+before the held bench was added to it.
 
 ## 9 Converter waveforms at tt
 
