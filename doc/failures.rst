@@ -18,7 +18,7 @@ for every bit, so that each step crosses zero from +step/2 to -step/2,
 and the steps then agree with binary weights to 0.1 %.
 
 2. First reading inside the tracking-group return
-------------------------------------------------
+-------------------------------------------------
 
 With the toggle 1 ns after the end of track, the reading before the
 toggle caught the tracking group returning to its references, and the
@@ -386,7 +386,7 @@ silicon by a third of a nanosecond in each bit cycle. Both now use
 0.80 ns, read from the flow.
 
 37. Sampler harmonics solved one order at a time
--------------------------------------------------
+------------------------------------------------
 
 The model's input polynomial first took each term from its own harmonic
 alone. The fifth-order term also feeds the third harmonic, by 5/16 of
