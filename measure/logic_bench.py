@@ -8,27 +8,15 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import model, records
+from measure import records
 
 BENCH_SOURCES = ["model/espsar_model.sv", "rtl/sar_logic.sv", "rtl/sar_logic_bench.sv"]
 RESET_SOURCES = ["rtl/sar_logic.sv", "rtl/sar_logic_reset.sv"]
 NOISE_FREE = ["no_ktc", "no_comparator_noise", "no_distortion"]
 SHOWN = 5                    # failure lines relayed from each log
 
-# Top-plate steps of the tt array, V, bit 0 first
-TT_STEPS = [0.00145551, 0.00289113, 0.00577324, 0.0114983, 0.0230547,
-            0.046109, 0.0922028, 0.184569, 0.368713, 0.737948]
-IDEAL_LSB = 1.5625e-3        # V, 1.6 Vpp
-
-COMMON = {"a2": 0.0, "a3": 0.0, "a4": 0.0, "a5": 0.0, "transfer2": 0.0, "transfer3": 0.0, "comparator_noise_v": 0.0,
-          "top_cap_f": 1e-12, "temperature_c": 27.0}
-
-PARAMETER_SETS = {
-    "ideal": {"gain": 1.0, "offset_v": 0.0, "comparator_offset_v": 0.0, **COMMON,
-              **{f"step{bit}_v": IDEAL_LSB * 2 ** bit for bit in range(10)}},
-    "tt": {"gain": 0.866451, "offset_v": 0.1e-3, "comparator_offset_v": -0.5e-3, **COMMON,
-           **{f"step{bit}_v": step for bit, step in enumerate(TT_STEPS)}},
-}
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETER_SETS = {name: ROOT / "tests" / "cases" / "logic" / f"{name}.txt" for name in ("ideal", "tt")}
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"^\d+$")
@@ -101,9 +89,9 @@ def main():
     if arguments.random is not None:
         switches.append(f"+random={arguments.random}")
     total = {"frames": 0, "failures": 0}
-    for name, values in PARAMETER_SETS.items():
-        parameters = folder / f"parameters_{name}.txt"
-        model.write_parameters(parameters, values)
+    for name, parameters in PARAMETER_SETS.items():
+        if not parameters.is_file():
+            raise records.RecordError(f"{parameters}: no such parameter set")
         log = simulate(bench, f"logic_bench_{name}", [f"+parameters={parameters}"] + switches)
         found = counts(log, ["frames", "failures"])
         if found["frames"] == 0:

@@ -68,7 +68,7 @@ def test_failed_run_fails(tmp_path):
 
 
 def run_copy(folder, patch=None):
-    for part in ["rtl", "model", "measure"]:
+    for part in ["rtl", "model", "measure", "tests/cases/logic"]:
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
         subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
