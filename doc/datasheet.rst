@@ -489,7 +489,9 @@ spans -0.63 to +0.78 LSB over the samples, and the SNDR from 59.16 to
 The model splits its noise and distortion into the parts below, each as
 rms at the input. Quantisation, kT/C, comparator noise and weights are
 each the rise of the model's noise over a quantiser with ideal steps
-when that error alone is added. Distortion is the rms of the harmonics
+when that error alone is added. A part below what two quantised records
+resolve would print negative, which none did in this run. Distortion is
+the rms of the harmonics
 that the sampler's and the static input polynomials put on the tone.
 
 .. list-table::

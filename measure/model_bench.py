@@ -67,12 +67,15 @@ def main():
     for name, switch in CONTRIBUTIONS.items():
         switches = [other for other in QUANTISER if other != switch]
         alone = spectrum.analyse(model.convert(compiled, parameters, sine, name, switches, seed), SIGNAL_BIN, POINTS)
-        share = math.sqrt(max((alone.noise_rms * lsb) ** 2 - floor ** 2, 0.0))
+        # A part below what two quantised records resolve can read less
+        # than the quantiser alone. It is printed negative, not as zero.
+        excess = (alone.noise_rms * lsb) ** 2 - floor ** 2
+        share = math.copysign(math.sqrt(abs(excess)), excess)
         parts.append(share)
         print(f"budget_{name}_mv = {share * 1e3:.4g}")
     parts.append(distortion_rms(values, AMPLITUDE))
     print(f"budget_distortion_mv = {parts[-1] * 1e3:.4g}")
-    print(f"budget_sum_mv = {math.sqrt(sum(part ** 2 for part in parts)) * 1e3:.4g}")
+    print(f"budget_sum_mv = {math.sqrt(max(sum(math.copysign(part ** 2, part) for part in parts), 0.0)) * 1e3:.4g}")
     print(f"budget_total_mv = {result.noise_rms * lsb * 1e3:.4g}")
 
     # Ramp histogram
