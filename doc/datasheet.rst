@@ -578,7 +578,10 @@ logic's clock-to-output of 0.80 ns. The comparator then resolves 1 mV in
 slow_1p08V_125C and 0.216 ns of hold slack at fast_1p32V_m40C, with a
 5 % derate, and its outputs trk, dec and dac leave within 0.9 ns of the
 clock edge. The logic has 162 cells in 2,680 um2, on a core of
-5,806 um2, with no detailed-route violation.
+5,806 um2, with no detailed-route violation. The slack is read on the flow's
+own extraction with the kit's nominal rules, its capacitance scaled by
+1.12 at the slow corner and 0.88 at the fast one, an estimate of the
+kit's wire corners rather than their own rule files.
 
 6. Typical curves
 -----------------
