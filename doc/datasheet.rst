@@ -705,7 +705,7 @@ simulated in every bench of the converter. The other blocks are
 simulated from their schematics, with estimated wire loads.
 
 Every figure of this datasheet comes from one clean-clone CI run of
-commit 95868e0 (``.ci/run``, which builds everything and runs ``signoff
+commit 3b4f2a8 (``.ci/run``, which builds everything and runs ``signoff
 run`` on ``signoff/espsar.toml`` and ``signoff/cdac.toml``). It took
-1486 s on 8 cores and ended with SIGNOFF PASS for both configurations.
+1426 s on 8 cores and ended with SIGNOFF PASS for both configurations.
 The curves of section 6 were drawn from that run's folders.

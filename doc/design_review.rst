@@ -89,10 +89,10 @@ array. The status column says what the latest run showed.
      - moderate
      - One ramp transient per corner, power at tt only, faults aimed at
        short benches.
-     - The clean-clone CI run of commit 95868e0 took 1486 s on 8 cores:
-       spec benches 1248 s, planted faults 124 s. One ramp bench run,
-       which now also runs the model's block decks, took 416 s of CPU at
-       ff_cold, the longest. The first run with the model took 2238 s,
+     - The clean-clone CI run of commit 3b4f2a8 took 1426 s on 8 cores:
+       spec benches 1191 s, planted faults 115 s. One ramp bench run,
+       which now also runs the model's block decks, took 390 s of CPU at
+       ss_cold, the longest. The first run with the model took 2238 s,
        until the weights deck was halved and the model's fault was aimed
        at the noise bench.
    * - R8

@@ -275,13 +275,13 @@ each, and say so. The other cells are hand-written.
 
 ## 8 Run time
 
-The clean-clone `.ci/run` behind these figures, of commit 95868e0, took
-1486 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
+The clean-clone `.ci/run` behind these figures, of commit 3b4f2a8, took
+1426 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
 PASS for both configurations. Within it, the spec benches of
-`signoff/espsar.toml` took 1248 s and its three planted faults 124 s, and
-`signoff/cdac.toml` took 53 s for its benches and 17 s for its fault.
-One ramp bench run on one thread took 404 s of CPU at tt, 382 s at ss_hot,
-413 s at ss_cold and 416 s at ff_cold (its `cpu_s` figure), of which about
+`signoff/espsar.toml` took 1191 s and its three planted faults 115 s, and
+`signoff/cdac.toml` took 58 s for its benches and 20 s for its fault.
+One ramp bench run on one thread took 360 s of CPU at tt, 370 s at ss_hot,
+390 s at ss_cold and 380 s at ff_cold (its `cpu_s` figure), of which about
 160 s is the converter transient and the rest the block decks of the
 model's agreement. A model bench run takes about 4 minutes a corner.
 The first clean-clone run with the model took 2238 s, with the weights
