@@ -217,6 +217,14 @@ echo node_min_v = $&lowest
 
 *--- Held samples ------------------------------------------------------
 
+* The track clock repeats exactly every frame, so one hold edge, the last
+* one, gives its delay after the source edge for every sample. It is read
+* before linearize, whose grid is coarser than the edge.
+let half = v(vdd)[0]/2
+let edge = lead + frames*frame + track
+meas tran trk_delay trig at=$&edge targ v(trk) val=$&half fall=1 td=$&edge
+set clock_delay = "$&trk_delay"
+
 linearize v(src_p) v(src_n) v(top_p) v(top_n) v(vinp) v(vinn) v(xdut.gate_p) v(xdut.gate_n)
 let held_time  = vector(frames)
 let held_diff  = vector(frames)
@@ -239,10 +247,13 @@ while k < frames
 end
 echo vgs_min_v = $&vgs_min
 
+let clock_delay = held_time*0 + $clock_delay
+
 setscale held_time
 set wr_singlescale
 let tone = held_time*0 + fin
 wrdata sampler_held.txt held_diff held_cm input_diff tone
+wrdata sampler_clock.txt clock_delay
 .endc
 
 .end

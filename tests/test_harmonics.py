@@ -22,6 +22,9 @@ TONE = 2.408e6
 SAMPLES = 64
 START = 337.5e-9
 
+# trk at mid-rail after the source edge, in seconds
+CLOCK_DELAY = 0.21e-9
+
 # amplitude and phase of harmonics 1 to 5, held differential in volts
 TONES = {1: (0.798, 0.3), 2: (1.0e-3, 1.1), 3: (4.0e-4, -2.0), 5: (2.0e-4, 0.7)}
 
@@ -45,11 +48,13 @@ def expected_thd(tones=TONES):
     return 10 * math.log10(power / tones[1][0] ** 2)
 
 
-def write_record(name, rows):
+def write_record(name, rows, clock_delay=CLOCK_DELAY):
     folder = CASES / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sampler_held.txt"
     path.write_text("".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+    clock = folder / "sampler_clock.txt"
+    clock.write_text("".join(f"{row[0]:.10e} {clock_delay:.10e}\n" for row in rows))
     return folder
 
 
@@ -141,6 +146,26 @@ def test_post_reports_known_record():
     assert found["thd_dbc"] == pytest.approx(expected_thd(), abs=0.01)
     assert found["gain"] == pytest.approx(0.798 / 0.8, rel=1e-5)
     assert found["offset_mv"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_post_reports_known_aperture():
+    # the held samples are the source 0.55 ns after its edge
+    lag = 0.55e-9
+    source = signal({1: (0.8, 0.3)})
+    held = signal({1: (0.79, 0.3 + 2 * math.pi * TONE * lag), 3: (4.0e-4, -2.0)})
+    result = run_post(write_record("sampler_aperture", record_rows(held, source)))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["aperture_ns"] == pytest.approx((lag - CLOCK_DELAY) * 1e9, abs=1e-3)
+    assert found["gain"] == pytest.approx(0.79 / 0.8, rel=1e-5)
+
+
+def test_post_fails_on_missing_clock_record():
+    folder = write_record("sampler_no_clock", record_rows(signal(), signal({1: (0.8, 0.3)})))
+    (folder / "sampler_clock.txt").unlink()
+    result = run_post(folder)
+    assert result.returncode != 0
+    assert "no such record" in result.stderr
 
 
 def test_post_fails_on_missing_record(tmp_path):
