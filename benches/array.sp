@@ -37,7 +37,7 @@ vtrk   trk    0 0
 vtrkb  trk_b  0 {vdd}
 ven    en     0 {vdd}
 vstb   strobe 0 0
-xsampler vinp vinn top_p top_n trk trk_b vdd 0 sampler
+xsampler vinp vinn top_p top_n p9g p6 n9g n6 trk trk_b vdd 0 sampler
 xpreamp  top_p top_n en strobe cmp cmp_b vdd 0 comparator
 
 *--- Bottom-plate drivers ------------------------------------------------------

@@ -14,7 +14,7 @@ rows_comparator       := comparator_delay comparator_gain comparator_overdrive c
 rows_comparator_noise := comparator_noise comparator_load_noise
 rows_settle           := msb_settle preamp_settle
 rows_weights          := full_scale bridge_weight_error_nominal code512_step input_gain
-rows_sampler          := sampler_thd sampler_stress sampler_drive sampler_gain
+rows_sampler          := sampler_thd sampler_stress sampler_stress_edge sampler_stress_time sampler_boosted_channel sampler_cascode_track sampler_cascode_hold sampler_group_overlap sampler_drive sampler_gain
 rows_held             := held_drift
 
 #--- Runs -------------------------------------------------------------------

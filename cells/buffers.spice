@@ -30,20 +30,7 @@ cwire_str  strobe  vss 5f  ;* route to the latch
 
 *--- Track ------------------------------------------------------------
 
-xmptrk1      trk_b    l_trk    vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap off-path gates and trk2
-xmntrk1      trk_b    l_trk    vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmptrk2      trk      trk_b    vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap clock inputs on both sides
-xmntrk2      trk      trk_b    vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-* The input group lets go after the top plates, so its plates stay
-* charge-free at the sampling instant. Long channels set about 0.4 ns.
-xmpgrp1      grp_1    trk      vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
-xmngrp1      grp_1    trk      vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
-xmpgrp2      grp_2    grp_1    vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
-xmngrp2      grp_2    grp_1    vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
-xmpgrp3      trkg_b   grp_2    vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* four enable and switch gates
-xmngrp3      trkg_b   grp_2    vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
-xmpgrp4      trkg     trkg_b   vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* four enable and switch gates
-xmngrp4      trkg     trkg_b   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xtrack     l_trk trk trk_b trkg trkg_b vdd vss buffers_track
 
 *--- DAC bits ---------------------------------------------------------
 
@@ -89,3 +76,31 @@ xmndn0       dn0      l_dac0   vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 xmpdp0       dp0      dn0      vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1  ;* P driver gates, fan-out 4
 xmndp0       dp0      dn0      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 .ends buffers
+
+*--- Track chain ------------------------------------------------------
+
+.subckt buffers_track l_trk trk trk_b trkg trkg_b vdd vss
+xmplead1     lead_b   l_trk    vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* one logic load beside the group NOR
+xmnlead1     lead_b   l_trk    vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xmplead2     lead     lead_b   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* holds the sampler two stages behind the group enables
+xmnlead2     lead     lead_b   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xmptrk1      trk_b    lead     vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap off-path gates and trk2
+xmntrk1      trk_b    lead     vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+xmptrk2      trk      trk_b    vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap clock inputs on both sides
+xmntrk2      trk      trk_b    vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+
+* The group's inverters must be off before the boosted gates rise, and
+* stay off until they have fallen. trkg rises from l_trk two stages ahead
+* of trk_b, which starts the bootstrap, and falls only after trk, delayed
+* by about 0.4 ns in long channels, has fallen too.
+xmplate1     late_b   trk      vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
+xmnlate1     late_b   trk      vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
+xmplate2     late     late_b   vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
+xmnlate2     late     late_b   vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
+xmpnor1      nor      l_trk    vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* two in series, twice the inverter's width
+xmpnor2      trkg_b   late     nor vdd sg13_lv_pmos w=2.80u l=0.13u ng=1
+xmnnor1      trkg_b   l_trk    vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1  ;* four enable gates and trkg's inverter
+xmnnor2      trkg_b   late     vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpgrp       trkg     trkg_b   vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* four enable gates
+xmngrp       trkg     trkg_b   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ends buffers_track

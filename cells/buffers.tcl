@@ -52,14 +52,7 @@ puts $out "cwire_str  strobe  vss 5f  ;* route to the latch"
 puts $out ""
 puts $out "*--- Track [string repeat - 60]"
 puts $out ""
-inverter trk1 l_trk  trk_b  1.00 2.40 0.13 "bootstrap off-path gates and trk2"
-inverter trk2 trk_b  trk    1.00 2.40 0.13 "bootstrap clock inputs on both sides"
-puts $out "* The input group lets go after the top plates, so its plates stay"
-puts $out "* charge-free at the sampling instant. Long channels set about 0.4 ns."
-inverter grp1 trk    grp_1  0.30 0.70 0.50 "long channel for delay"
-inverter grp2 grp_1  grp_2  0.30 0.70 0.50 "long channel for delay"
-inverter grp3 grp_2  trkg_b 0.60 1.40 0.13 "four enable and switch gates"
-inverter grp4 trkg_b trkg   0.60 1.40 0.13 "four enable and switch gates"
+puts $out "xtrack     l_trk trk trk_b trkg trkg_b vdd vss buffers_track"
 
 puts $out ""
 puts $out "*--- DAC bits [string repeat - 57]"
@@ -72,4 +65,30 @@ foreach bit $bits {
     inverter dp$bit dn$bit    dp$bit [expr {0.50 * $scale}] [expr {1.20 * $scale}] 0.13 "P driver gates, fan-out 4"
 }
 puts $out ".ends buffers"
+
+#--- Track chain -------------------------------------------------------
+
+# The sampler bench drives the sampler through this chain, so it is a
+# subcircuit of its own.
+puts $out ""
+puts $out "*--- Track chain [string repeat - 54]"
+puts $out ""
+puts $out ".subckt buffers_track l_trk trk trk_b trkg trkg_b vdd vss"
+inverter lead1 l_trk  lead_b 0.50 1.20 0.13 "one logic load beside the group NOR"
+inverter lead2 lead_b lead   0.50 1.20 0.13 "holds the sampler two stages behind the group enables"
+inverter trk1  lead   trk_b  1.00 2.40 0.13 "bootstrap off-path gates and trk2"
+inverter trk2  trk_b  trk    1.00 2.40 0.13 "bootstrap clock inputs on both sides"
+puts $out ""
+puts $out "* The group's inverters must be off before the boosted gates rise, and"
+puts $out "* stay off until they have fallen. trkg rises from l_trk two stages ahead"
+puts $out "* of trk_b, which starts the bootstrap, and falls only after trk, delayed"
+puts $out "* by about 0.4 ns in long channels, has fallen too."
+inverter late1 trk    late_b 0.30 0.70 0.50 "long channel for delay"
+inverter late2 late_b late   0.30 0.70 0.50 "long channel for delay"
+puts $out "xmpnor1      nor      l_trk    vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* two in series, twice the inverter's width"
+puts $out "xmpnor2      trkg_b   late     nor vdd sg13_lv_pmos w=2.80u l=0.13u ng=1"
+puts $out "xmnnor1      trkg_b   l_trk    vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1  ;* four enable gates and trkg's inverter"
+puts $out "xmnnor2      trkg_b   late     vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1"
+inverter grp  trkg_b trkg   0.60 1.40 0.13 "four enable gates"
+puts $out ".ends buffers_track"
 close $out

@@ -3,7 +3,17 @@
 *----------------------------------------------------------------------
 * Typed out by cdac_driver.tcl; edit that script, not this file.
 
-.subckt cdac_driver dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trkg trkg_b vinp vinn p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vrefp vrefn vdd vss
+*--- Tracking unit ----------------------------------------------------
+
+* off while trkg is high, so the plate follows the input through the sampler
+.subckt cdac_group plate code trkg trkg_b vrefp vrefn vdd vss
+xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmp   plate code   enp   vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmn   plate code   enn   vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
+.ends cdac_group
+
+.subckt cdac_driver dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trkg trkg_b p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vrefp vrefn vdd vss
 
 *--- Side p --------------------------------------------------------
 
@@ -11,14 +21,8 @@
 xmpp9 p9   dp9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
 xmnp9 p9   dp9  vrefn vss sg13_lv_nmos w=3.15u l=0.13u ng=1  ;* 0.45 um a unit of 7
 
-* bit 9, tracking unit
-xmpep9g  ep9g   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpp9g   p9g    dp9    ep9g vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnp9g   p9g    dp9    fp9g vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnep9g  fp9g   trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-* input switch, 1 um / 2 um for about 1 kohm over the input range
-xmstp9g  p9g    trkg   vinp  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmstpp9g p9g    trkg_b vinp  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+* bit 9, tracking unit; its input switch is in the sampler
+xgroupp9g p9g  dp9  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 8, 4 units
 xmpp8 p8   dp8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
@@ -28,14 +32,8 @@ xmnp8 p8   dp8  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit o
 xmpp7 p7   dp7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
 xmnp7 p7   dp7  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
 
-* bit 6, tracking unit
-xmpep6  ep6    trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpp6   p6     dp6    ep6 vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnp6   p6     dp6    fp6 vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnep6  fp6    trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-* input switch, 1 um / 2 um for about 1 kohm over the input range
-xmstp6  p6     trkg   vinp  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmstpp6 p6     trkg_b vinp  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+* bit 6, tracking unit; its input switch is in the sampler
+xgroupp6 p6   dp6  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 5, 4 units
 xmpp5 p5   dp5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
@@ -67,14 +65,8 @@ xmnp0 p0   dp0  vrefn vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* 0.45 um a unit o
 xmpn9 n9   dn9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
 xmnn9 n9   dn9  vrefn vss sg13_lv_nmos w=3.15u l=0.13u ng=1  ;* 0.45 um a unit of 7
 
-* bit 9, tracking unit
-xmpen9g  en9g   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpn9g   n9g    dn9    en9g vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnn9g   n9g    dn9    fn9g vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnen9g  fn9g   trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-* input switch, 1 um / 2 um for about 1 kohm over the input range
-xmstn9g  n9g    trkg   vinn  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmstpn9g n9g    trkg_b vinn  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+* bit 9, tracking unit; its input switch is in the sampler
+xgroupn9g n9g  dn9  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 8, 4 units
 xmpn8 n8   dn8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
@@ -84,14 +76,8 @@ xmnn8 n8   dn8  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit o
 xmpn7 n7   dn7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
 xmnn7 n7   dn7  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
 
-* bit 6, tracking unit
-xmpen6  en6    trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpn6   n6     dn6    en6 vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnn6   n6     dn6    fn6 vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnen6  fn6    trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-* input switch, 1 um / 2 um for about 1 kohm over the input range
-xmstn6  n6     trkg   vinn  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-xmstpn6 n6     trkg_b vinn  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+* bit 6, tracking unit; its input switch is in the sampler
+xgroupn6 n6   dn6  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 5, 4 units
 xmpn5 n5   dn5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4

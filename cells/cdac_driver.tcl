@@ -41,13 +41,33 @@ puts $out "*--------------------------------------------------------------------
 puts $out "* Typed out by cdac_driver.tcl; edit that script, not this file."
 puts $out ""
 
+#--- Tracking unit ---------------------------------------------------------
+
+# A clocked inverter, off while the plate follows the input through its
+# switch in the sampler, with twice the width in each stack of two. The
+# sampler bench drives these units, so they are a subcircuit of their own.
+set wn [expr {2 * [width $nmos_per_unit 1 $nmos_min]}]
+set wp [expr {2 * [width $pmos_per_unit 1 $pmos_min]}]
+puts $out "*--- Tracking unit [string repeat - 52]"
+puts $out ""
+puts $out "* off while trkg is high, so the plate follows the input through the sampler"
+puts $out ".subckt cdac_group plate code trkg trkg_b vrefp vrefn vdd vss"
+puts $out [format "xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wp $length]
+puts $out [format "xmp   plate code   enp   vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wp $length]
+puts $out [format "xmn   plate code   enn   vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wn $length]
+puts $out [format "xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wn $length]
+puts $out ".ends cdac_group"
+puts $out ""
+
+#--- Drivers ---------------------------------------------------------------
+
 set inputs {}
 set plates {}
 foreach side {p n} {
     foreach bit {9 8 7 6 5 4 3 2 1 0} { lappend inputs d$side$bit }
     foreach net {9 9g 8 7 6 5 4 3 2 1 0} { lappend plates $side$net }
 }
-puts $out ".subckt cdac_driver [join $inputs] trkg trkg_b vinp vinn [join $plates] vrefp vrefn vdd vss"
+puts $out ".subckt cdac_driver [join $inputs] trkg trkg_b [join $plates] vrefp vrefn vdd vss"
 
 foreach side {p n} {
     puts $out ""
@@ -64,20 +84,10 @@ foreach side {p n} {
             puts $out [format "xmn%s %-4s %-4s vrefn vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* %.2f um a unit of %d" $plate $plate $in $wn $length $nmos_per_unit $units]
             continue
         }
-        # Tracking unit: a clocked inverter, off while the plate follows
-        # the input, with twice the width in each stack of two.
-        set vin [expr {$side eq "p" ? "vinp" : "vinn"}]
-        puts $out "* bit $bit, tracking unit"
-        puts $out [format "xmpe%s  %-6s trkg   vrefp vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $plate e$plate [expr {2 * $wp}] $length]
-        puts $out [format "xmp%s   %-6s %-6s e%s vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $plate $plate $in $plate [expr {2 * $wp}] $length]
-        puts $out [format "xmn%s   %-6s %-6s f%s vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $plate $plate $in $plate [expr {2 * $wn}] $length]
-        puts $out [format "xmne%s  %-6s trkg_b vrefn vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $plate f$plate [expr {2 * $wn}] $length]
-        puts $out "* input switch, 1 um / 2 um for about 1 kohm over the input range"
-        puts $out [format "xmst%s  %-6s trkg   %-5s vss sg13_lv_nmos w=1.00u l=0.13u ng=1" $plate $plate $vin]
-        puts $out [format "xmstp%s %-6s trkg_b %-5s vdd sg13_lv_pmos w=2.00u l=0.13u ng=1" $plate $plate $vin]
+        puts $out "* bit $bit, tracking unit; its input switch is in the sampler"
+        puts $out [format "xgroup%s %-4s %-4s trkg trkg_b vrefp vrefn vdd vss cdac_group" $plate $plate $in]
     }
 }
-
 puts $out ""
 puts $out "*--- Reference decoupling [string repeat - 45]"
 puts $out ""

@@ -10,14 +10,14 @@
 
 *--- Sampler and array --------------------------------------------------
 
-xsampler vinp vinn top_p top_n trk trk_b vdd vss sampler
+xsampler vinp vinn top_p top_n p9g p6 n9g n6 trk trk_b vdd vss sampler
 xcdac    top_p top_n
 +        p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vss cdac
 
 *--- Bottom-plate drivers -------------------------------------------------
 
 xdriver  dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+        trkg trkg_b vinp vinn
++        trkg trkg_b
 +        p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0
 +        vrefp vrefn vdd vss cdac_driver
 
