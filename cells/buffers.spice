@@ -82,12 +82,16 @@ xmndp0       dp0      dn0      vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 .subckt buffers_track l_trk trk trk_b trkg trkg_b vdd vss
 xmplead1     lead_b   l_trk    vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* one logic load beside the group NOR
 xmnlead1     lead_b   l_trk    vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
-xmplead2     lead     lead_b   vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* holds the sampler two stages behind the group enables
-xmnlead2     lead     lead_b   vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
+xmplead2     lead     lead_b   vdd vdd sg13_lv_pmos w=0.70u l=0.26u ng=1  ;* holds the sampler two stages behind the group enables, slow edge for trk1
+xmnlead2     lead     lead_b   vss vss sg13_lv_nmos w=0.30u l=0.26u ng=1
 xmptrk1      trk_b    lead     vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap off-path gates and trk2
 xmntrk1      trk_b    lead     vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xmptrk2      trk      trk_b    vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1  ;* bootstrap clock inputs on both sides
 xmntrk2      trk      trk_b    vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+
+* trk drives little, so trk2 alone kicks it 40 mV past the rail as trk_b
+* rises. The load brings the kick to that of a kit inverter at fan-out 4.
+xctrk       trk      vss cap_cmim w=3.6u l=3.6u  ;* 20 fF
 
 * The group's inverters must be off before the boosted gates rise, and
 * stay off until they have fallen. trkg rises from l_trk two stages ahead
