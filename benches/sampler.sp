@@ -149,6 +149,7 @@ let worst = 0*time
 let channel = 0*time - 10
 let cascode_track = 0
 let cascode_hold = 0
+let parked = 10
 let lowest = 0
 let tracking = (trk gt supply/2)*window
 foreach side p n
@@ -195,9 +196,11 @@ foreach side p n
   let pair = gate - (ctl + base - abs(ctl - base))/2
   let channel = (channel + pair + abs(channel - pair))/2
 
-  * the cascode's gate to drain held in each phase; its edges count in worst
+  * the cascode's gate to drain held in each phase, and its source in
+  * track, which xmkeep parks on trk; its edges count in worst
   let cascode_track = max(cascode_track, vecmax(held*tracking*abs(supply - gate)))
   let cascode_hold = max(cascode_hold, vecmax(held*(1 - tracking)*abs(supply - gate)))
+  let parked = min(parked, vecmin(held*tracking*mid + (1 - held*tracking)*supply))
 
   let lowest = min(lowest, vecmin(window*ctl))
   let lowest = min(lowest, vecmin(window*base))
@@ -240,6 +243,7 @@ echo stress_excursion_v = $&excursion
 echo boosted_channel_v = $&boosted
 echo cascode_track_v = $&cascode_track
 echo cascode_hold_v = $&cascode_hold
+echo cascode_source_track_v = $&parked
 echo gate_bulk_v = $&gate_bulk
 echo node_min_v = $&lowest
 echo group_overlap_ps = $&overlap_ps

@@ -29,8 +29,8 @@ xmsw_p     top_p  gate_p vinp   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* mini
 xmdum_p    vinn   vss    top_p  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* copies the switch Cds from vinn, so feedthrough is common mode
 
 * tracking group, on the switch's gate and source, so it opens with the top plate
-xmgrp9_p   p9g    gate_p vinp   vss    sg13_lv_nmos w=2.0u l=0.13u       ;* 45 fF unit, 0.6 to 1 kohm; at 1 um a plate floating at track start is kicked near 1.32 V
-xmgrp6_p   p6     gate_p vinp   vss    sg13_lv_nmos w=2.0u l=0.13u       ;* as xmgrp9_p
+xmgrp9_p   p9g    gate_p vinp   vss    sg13_lv_nmos w=1.0u l=0.13u       ;* 45 fF unit, 1.2 to 2 kohm at ss_cold; wider costs sampler_drive
+xmgrp6_p   p6     gate_p vinp   vss    sg13_lv_nmos w=1.0u l=0.13u       ;* as xmgrp9_p
 
 * boot capacitor
 xcboot_p   boot_p base_p cap_cmim w=11.5u l=11.5u                        ;* 200 fF, keeps Vgs above 0.9 V against about 30 fF on gate_p
@@ -66,8 +66,8 @@ cwire_in_p    vinp   vss 3f   ;* input pin to switch, dummy and xmin_p
 xmsw_n     top_n  gate_n vinn   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* mirror of side p
 xmdum_n    vinp   vss    top_n  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2
 
-xmgrp9_n   n9g    gate_n vinn   vss    sg13_lv_nmos w=2.0u l=0.13u
-xmgrp6_n   n6     gate_n vinn   vss    sg13_lv_nmos w=2.0u l=0.13u
+xmgrp9_n   n9g    gate_n vinn   vss    sg13_lv_nmos w=1.0u l=0.13u
+xmgrp6_n   n6     gate_n vinn   vss    sg13_lv_nmos w=1.0u l=0.13u
 
 xcboot_n   boot_n base_n cap_cmim w=11.5u l=11.5u
 
