@@ -34,7 +34,7 @@ xcas_p   amp_n    vcas     cas_n    vss      sg13_lv_nmos w=8.0u  l=0.26u ng=4  
 xcas_n   amp_p    vcas     cas_p    vss      sg13_lv_nmos w=8.0u  l=0.26u ng=4  $ removes the gds limit on gain and the Miller part of the input load
 xload_p  vdd      amp_p    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.7 V at tt
 xload_n  vdd      amp_n    vss      rppd     w=0.5u  l=40u  b=0                 $ 21 kohm, output common mode near 0.7 V at tt
-xcap_amp amp_p    amp_n    cap_cmim w=1.0u l=1.0u                           $ 3 fF a side, tau 0.33 ns at tt and noise 0.25 mV
+xcap_amp amp_p    amp_n    cap_cmim w=1.15u l=1.15u                         $ least MIM the rules allow (1.14 um, 1.3 um2), 2.2 fF
 cwire_amp_p amp_p vss      3f                                                    $ preamp to latch route
 cwire_amp_n amp_n vss      3f                                                    $ preamp to latch route
 
