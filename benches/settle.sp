@@ -67,6 +67,8 @@ xdut   vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 
 .tran 10p 182n
 .meas tran strobe3 when v(xdut.strobe)={vdd/2} rise=1 from={edge3}
+.meas tran plate_p9 when v(xdut.p9)={vcm} rise=1 from={edge4}
+.meas tran plate_n9 when v(xdut.n9)={vcm} fall=1 from={edge4}
 
 .control
 set wr_singlescale

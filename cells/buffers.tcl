@@ -64,12 +64,20 @@ inverter grp4 trkg_b trkg   0.60 1.40 0.13 "four enable and switch gates"
 puts $out ""
 puts $out "*--- DAC bits [string repeat - 57]"
 puts $out ""
-puts $out "* dn is the code inverted for the N side, dp the code for the P side"
+puts $out "* dp is the code for the P side, dn the code inverted for the N side."
+puts $out "* Both take two stages, so P and N plates move together and the top"
+puts $out "* plates keep their common mode. The pass gate on the N side stands"
+puts $out "* for the first inverter of the P side."
 foreach bit $bits {
-    # the MSB and bit 8 drivers carry 13.5 and 6.8 um of gate
-    set scale [expr {$bit == 9 ? 3.0 : ($bit == 8 ? 2.1 : 1.5)}]
-    inverter dn$bit l_dac$bit dn$bit [expr {0.50 * $scale}] [expr {1.20 * $scale}] 0.13 "N driver gates and the dp stage, fan-out 4"
-    inverter dp$bit dn$bit    dp$bit [expr {0.50 * $scale}] [expr {1.20 * $scale}] 0.13 "P driver gates, fan-out 4"
+    # the MSB and bit 8 drivers carry 15.8 and 7.0 um of gate
+    set scale [expr {$bit == 9 ? 3.6 : ($bit == 8 ? 2.5 : 1.8)}]
+    set wn [expr {0.50 * $scale}]
+    set wp [expr {1.20 * $scale}]
+    inverter pa$bit l_dac$bit pa$bit [expr {$wn / 3}] [expr {$wp / 3}] 0.13 "drives the dp stage at fan-out 3"
+    inverter dp$bit pa$bit    dp$bit $wn $wp 0.13 "P driver gates, fan-out 4"
+    inverter na$bit l_dac$bit na$bit $wn $wp 0.13 "N driver gates through the pass gate, fan-out 4"
+    puts $out [format "xmnpass%-5s %-8s vdd      %-8s vss sg13_lv_nmos w=%.2fu l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage" $bit na$bit dn$bit [expr {$wn / 2}]]
+    puts $out [format "xmppass%-5s %-8s vss      %-8s vdd sg13_lv_pmos w=%.2fu l=0.13u ng=1" $bit na$bit dn$bit [expr {$wp / 2}]]
 }
 puts $out ".ends buffers"
 close $out

@@ -19,7 +19,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = records.columns(folder / "settle.txt", 7, least_rows=500)
     time, clk, top, amp, refp, refn, top_cm = data.T
-    strobe = records.measures(folder / "run.log", ["strobe3"])["strobe3"] + PERIOD
+    measured = records.measures(folder / "run.log", ["strobe3", "plate_p9", "plate_n9"])
+    strobe = measured["strobe3"] + PERIOD
+    skew = measured["plate_p9"] - measured["plate_n9"]
 
     edges = conversion.crossings(time, clk, vdd / 2, rising=True)
     if len(edges) != 5:
@@ -47,6 +49,9 @@ def main():
     refn_error = abs(numpy.interp(strobe, time, refn) - numpy.interp(launch, time, refn))
     cm_shift = abs(numpy.interp(strobe, time, top_cm) - numpy.interp(launch, time, top_cm))
 
+    # common-mode spike of the top plates while the MSB transition moves them
+    cm_spike = numpy.max(numpy.abs(top_cm[window & (time >= launch)] - numpy.interp(launch, time, top_cm)))
+
     print(f"lsb_top_mv = {lsb * 1e3:.5g}")
     print(f"msb_settle_ns = {msb * 1e9:.4g}")
     print(f"preamp_gain = {gain:.4g}")
@@ -54,6 +59,8 @@ def main():
     print(f"residue_lsb = {final / lsb:.4g}")
     print(f"ref_error_mv = {max(refp_error, refn_error) * 1e3:.4g}")
     print(f"top_cm_error_mv = {cm_shift * 1e3:.4g}")
+    print(f"top_cm_spike_mv = {cm_spike * 1e3:.4g}")
+    print(f"msb_skew_ps = {skew * 1e12:.4g}")
 
 
 if __name__ == "__main__":
