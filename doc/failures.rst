@@ -429,3 +429,66 @@ In the same run the null frames' check of 8 LSB of residue stopped the
 weights bench under the swapped tracking enable, which the full-scale row
 had caught before. A residue of tens of LSB is now read and fitted, and
 only one over 128 LSB marks the record as garbled.
+
+41. Bandwidth capacitor below the smallest MIM
+----------------------------------------------
+
+The preamplifier's differential capacitor ``xcap_amp`` was 1 x 1 um,
+under the kit's least MIM width of 1.14 um (MIM.a) and least area of
+1.3 um2 (MIM.f), so it could not be drawn. It is now 1.15 x 1.15 um,
+about 2.2 fF against 1.7 fF. ``signoff sim`` at ss_cold then read
+0.27 mV of comparator noise at 85 C, a delay of 0.94 ns at 1 mV and a
+preamplifier settling time of 4.71 ns, against 0.28 mV, 0.94 ns and
+4.60 ns before.
+
+42. Top-plate common mode moved by the plate drivers
+----------------------------------------------------
+
+At the MSB transition the top-plate common mode jumped by 182 mV at
+ss_cold (``settle``, figure ``top_cm_spike_mv``). The P plates took one
+inverter more from the logic than the N plates, and that skew was taken
+for the cause. With both paths at two stages (a pass gate stands for the
+P side's first inverter) the logic edges met within 50 ps, but the spike
+grew to 202 mV. The plates themselves were the cause: the NMOS that pulls
+a plate to vrefn has its source at 0.2 V and its body on vss, so it has
+0.88 V of drive at 1.08 V against the PMOS's 1.0 V from vrefp, and an N
+plate crossed mid-swing 0.78 ns after its gate, a P plate 0.19 ns after.
+The NMOS grew from 0.45 to 0.70 um a unit, and the buffers with it.
+The balance moves with the supply, because the NMOS drive follows vdd
+and the PMOS drive does not, so no single ratio removes the spike at
+every corner. The table gives ``signoff sim`` figures of the settle bench
+before and after. The old cells ran at tt and ff_cold in a copy of the
+tree, and at ss_cold with the new ``xcap_amp`` alone. ss_hot was not run
+before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Common-mode spike, before (mV)
+     - 36
+     -
+     - 182
+     - 96
+   * - Common-mode spike, after (mV)
+     - 89
+     - 64
+     - 99
+     - 173
+   * - Preamplifier settling, before (ns)
+     - 3.30
+     -
+     - 4.71
+     - 3.08
+   * - Preamplifier settling, after (ns)
+     - 3.50
+     - 3.68
+     - 2.89
+     - 3.21
+
+The ratio was set for the slow corners, where the preamplifier settling
+row has the least margin.
