@@ -48,8 +48,8 @@ xup1_1 low_p  p1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 * bit 0, 1 of its units on p0
 xup0_0 low_p  p0   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 * bridges, bottom plate toward the section below
-xcb1p top_p mid_p cap_cmim w=5.840u l=5.840u  ;* 52.09 fF drawn, Cb1 52.91 fF less 0.77 fF across it
-xcb2p mid_p low_p cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.94 fF less 0.79 fF across it
+xcb1p top_p mid_p cap_cmim w=5.840u l=5.850u  ;* 52.18 fF drawn, Cb1 52.98 fF less 0.78 fF across it
+xcb2p mid_p low_p cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.95 fF less 0.81 fF across it
 
 *--- Side n --------------------------------------------------------
 
@@ -94,8 +94,8 @@ xun1_1 low_n  n1   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 * bit 0, 1 of its units on n0
 xun0_0 low_n  n0   cap_cmim w=5.400u l=5.400u  ;* unit, 44.6 fF
 * bridges, bottom plate toward the section below
-xcb1n top_n mid_n cap_cmim w=5.840u l=5.840u  ;* 52.09 fF drawn, Cb1 52.91 fF less 0.77 fF across it
-xcb2n mid_n low_n cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.94 fF less 0.79 fF across it
+xcb1n top_n mid_n cap_cmim w=5.840u l=5.850u  ;* 52.18 fF drawn, Cb1 52.98 fF less 0.78 fF across it
+xcb2n mid_n low_n cap_cmim w=5.490u l=5.500u  ;* 46.17 fF drawn, Cb2 46.95 fF less 0.81 fF across it
 
 *--- Dummies ----------------------------------------------------------
 

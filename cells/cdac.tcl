@@ -17,11 +17,11 @@ set dummies     38      ;# edge ring of the 10 x 10 placement and two spare slot
 # the kit value plus unit_fringe. A cross figure is all the capacitance
 # between the two plates of a bridge beside the drawn MIM, that fringe
 # included.
-set unit_fringe 0.63
-set cp1    {p 12.63  n 12.63}
-set cp2    {p 11.93  n 11.93}
-set cross1 {p  0.77  n  0.77}
-set cross2 {p  0.79  n  0.79}
+set unit_fringe 0.64
+set cp1    {p  13.09  n  13.09}
+set cp2    {p  11.92  n  11.92}
+set cross1 {p   0.78  n   0.78}
+set cross2 {p   0.81  n   0.81}
 
 proc cap_ff {side} {
     global area_ff edge_ff

@@ -40,31 +40,38 @@ dict for {name size} $sizes {
 #--- Grid ----------------------------------------------------------------------
 
 set pitch_x      8.0      ;# 6.6 um Metal5 plates, 1.4 um apart
-set pitch_y      12.5     ;# four lines under a shield, 1.9 um clear of the plates
+set pitch_y      14.0     ;# four spread lines under a shield, 1.9 um clear of the plates
 set ring_x       13.0     ;# channel for the exits and bridge links of one side
 set line_width   0.38     ;# Metal4, just under the 0.39 um wide-line width
-set line_pitch   0.62     ;# 0.24 um space, above the 0.21 um minimum
+set line_pitch   1.3      ;# 0.92 um space, to hold the coupling between lines down
 set line_first   4.65     ;# row centre to the first line, clear of the plate rim
 set line_end     24.0     ;# array edge to the line ends, past both trunks
 set tap_width    0.5      ;# Metal5 from a bottom plate to its line
 set shield_near  4.4      ;# row centre to the shield, 1.9 um from the plates
 set shield_past  0.35     ;# shield beyond the outer line
-set strap_m6     2.0      ;# TopMetal1 strips and straps, above the 1.64 um minimum
+set strap_m6     2.0      ;# TopMetal1 and TopMetal2 strips and straps, at the 2 um TopMetal2 minimum
 set strap_m5     1.0      ;# Metal5 ring straps and spare tabs
 set cover_width  1.64     ;# TopMetal1 minimum
 set link_width   0.4      ;# narrow, to hold Cp1 down
 set link_space   1.6      ;# ring plates to a link
 set link_clear   3.0      ;# row centre to the end of a link cover, 1.7 um past a strip or pad
-set pad_half     1.3      ;# TopMetal1 and TopMetal2 around a 1.9 um TopVia2
+set pad_half     1.3      ;# TopMetal1 and TopMetal2 pad around the TopVia2 pair, in y
+set pad_m5       1.0      ;# Metal5 from a bridge plate to its link
 set trunk_gap    3.0      ;# ring plates to the TopMetal2 trunk
-set trunk_first  9.0      ;# ring centre to the first Metal3 trunk
+set trunk_first  14.0     ;# ring centre to the first Metal3 trunk, clear of the TopMetal2 trunk
 set trunk_pitch  1.0      ;# Metal3 trunks 0.62 um apart
-set cut_half     0.1      ;# one Via3 or Via4 cut at a line
-set tv1_half     0.31     ;# TopVia1 as the kit's cap_cmim draws it
-set tv2_half     0.95     ;# TopVia2 in an exit pad
+set pin_offset   28.0     ;# array axis to each top-plate pin, over columns 1 and 8
+set margin       3.0      ;# drawn metal to the boundary, where no fill is placed
+
+# Every joint has two cuts. Each half size below is that of the via
+# area that Magic fills with cuts, which holds exactly two.
+set pair_small   {0.32 0.1}    ;# Via3 or Via4, two 0.19 um cuts along a line
+set pad_small    {0.42 0.25}   ;# Metal3 or Metal5 around that pair
+set pair_tv1     {0.73 0.31}   ;# TopVia1, two 0.42 um cuts
+set pad_tv1      {0.83 0.41}   ;# Metal5 under a TopVia1 pair
+set pair_tv2     {1.93 0.95}   ;# TopVia2, two 0.9 um cuts
 set ring_cut     0.4      ;# TopVia1 between the ring straps
 set tm1_clear    1.7      ;# TopMetal1 space, 1.64 um and a margin
-set pad_m5       1.0      ;# Metal5 under a TopVia1 landing
 
 proc column_x {c} {
     global pitch_x ring_x
@@ -126,9 +133,10 @@ proc rect {layer x1 y1 x2 y2} {
     lappend shapes [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
-proc pin {name layer x y} {
+proc pin {name layer x y {half_x 0} {half_y 0}} {
     global labels
-    lappend labels [list $name $layer $x $y]
+    lappend labels [list $name $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
+        [expr {$x + $half_x}] [expr {$y + $half_y}]]
 }
 proc around {layer x y half_x half_y} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
@@ -211,7 +219,8 @@ foreach {r section direction slots} $rows {
         set ly [dict get $line_y $r,$net]
         rect m5 [expr {$x - $tap_width / 2}] [expr {$y + $sign * [m5_half $unit_side]}] \
             [expr {$x + $tap_width / 2}] [expr {$ly + $sign * $tap_width / 2}]
-        around via4 $x $ly $cut_half $cut_half
+        around m5 $x $ly {*}$pad_small
+        around via4 $x $ly {*}$pair_small
         if {![dict exists $line_reach $r,$net] || $x > [dict get $line_reach $r,$net]} {
             dict set line_reach $r,$net $x
         }
@@ -221,7 +230,7 @@ foreach {r section direction slots} $rows {
 # Lines out to the left edge
 set left_end [expr {[column_x 0] - $line_end}]
 dict for {key ly} $line_y {
-    set reach [expr {[dict get $line_reach $key] + $tap_width / 2}]
+    set reach [expr {[dict get $line_reach $key] + [lindex $pad_small 0]}]
     rect m4 $left_end [expr {$ly - $line_width / 2}] $reach [expr {$ly + $line_width / 2}]
 }
 
@@ -241,7 +250,10 @@ foreach net $trunk_nets {
     set ends {}
     dict for {key ly} $line_y {
         lassign [split $key ,] r name
-        if {$name eq $net} { lappend ends $ly; around via3 $x $ly $cut_half $cut_half }
+        if {$name ne $net} { continue }
+        lappend ends $ly
+        around m3 $x $ly {*}$pad_small
+        around via3 $x $ly {*}$pair_small
     }
     rect m3 [expr {$x - $line_width / 2}] [expr {[tcl::mathfunc::min {*}$ends] - 0.3}] \
         [expr {$x + $line_width / 2}] [expr {[tcl::mathfunc::max {*}$ends] + 0.3}]
@@ -254,7 +266,7 @@ dict for {key ly} $line_y {
     lassign [split $key ,] r net
     if {$net in $named} { continue }
     lappend named $net
-    pin $net m4 [expr {$left_end + 0.3}] $ly
+    pin $net m4 [expr {$left_end + 0.3}] $ly 0.3 [expr {$line_width / 2}]
 }
 
 #--- Bridge links -----------------------------------------------------------
@@ -272,38 +284,45 @@ foreach {bridge upper lower} $links {
     set y_upper [row_y $upper]
     set y_lower [row_y $lower]
     rect m5 $x0 [expr {$y_upper - $half}] [expr {[column_x 1] - $half + $pad_m5 / 2}] [expr {$y_upper - $half + $pad_m5}]
-    rect m5 $x0 [expr {$y_upper - $half + $pad_m5}] $x1 [expr {$y_lower - $pad_m5 / 2}]
-    rect m5 $x0 [expr {$y_lower - $pad_m5 / 2}] [expr {$x0 + $pad_m5}] [expr {$y_lower + $pad_m5 / 2}]
-    around via5 [expr {$x0 + $pad_m5 / 2}] $y_lower $tv1_half $tv1_half
+    rect m5 $x0 [expr {$y_upper - $half + $pad_m5}] $x1 $y_lower
+    set via_x [expr {$x0 + [lindex $pad_tv1 0]}]
+    around m5 $via_x $y_lower {*}$pad_tv1
+    around via5 $via_x $y_lower {*}$pair_tv1
     rect m6 [expr {$link_x - $cover_width / 2}] [expr {$y_upper - $link_clear}] \
         [expr {$link_x + $cover_width / 2}] [expr {$y_lower + $link_clear}]
 }
 
 #--- Top-plate exits ------------------------------------------------------
 
-# The two top rows leave through TopVia2 in the channel and meet on a
-# TopMetal2 trunk outside the ring.
+# The two top rows leave through a TopVia2 pair in the channel and meet
+# on a TopMetal2 trunk outside the ring. The pad fills the channel
+# between the ring and the bridge plate, at TopMetal1 space from both.
 set trunk_x [expr {[column_x 0] - [m5_half $unit_side] - $trunk_gap}]
+set pad_right [expr {[column_x 1] - [m6_half [bridge_side cb1]] - $tm1_clear}]
+set pad_x [expr {($strip_left + $pad_right) / 2}]
+set pad_size [list [expr {($pad_right - $strip_left) / 2}] $pad_half]
 set top_ys {}
 foreach {r section direction slots} $rows {
     if {$section ne "top"} { continue }
     set y [row_y $r]
     lappend top_ys $y
-    around m6 $channel_x $y $pad_half $pad_half
-    around via6 $channel_x $y $tv2_half $tv2_half
-    around m7 $channel_x $y $pad_half $pad_half
-    rect m7 [expr {$trunk_x - $strap_m6 / 2}] [expr {$y - $strap_m6 / 2}] $channel_x [expr {$y + $strap_m6 / 2}]
+    around m6 $pad_x $y {*}$pad_size
+    around via6 $pad_x $y {*}$pair_tv2
+    around m7 $pad_x $y {*}$pad_size
+    rect m7 [expr {$trunk_x - $strap_m6 / 2}] [expr {$y - $strap_m6 / 2}] $pad_x [expr {$y + $strap_m6 / 2}]
 }
-rect m7 [expr {$trunk_x - $strap_m6 / 2}] [expr {[tcl::mathfunc::min {*}$top_ys] - $strap_m6 / 2}] \
-    [expr {$trunk_x + $strap_m6 / 2}] [expr {[tcl::mathfunc::max {*}$top_ys] + $strap_m6 / 2}]
-pin top_p m7 $trunk_x $centre_y
 
-# Grounded Metal5 under the trunk, where it crosses the mid and low lines
+# Grounded Metal5 under the trunk where it crosses the lines of a row,
+# and none elsewhere, which keeps the trunk's load down. Each piece is
+# tied to the ring's Metal5 strap through the gap between its plates.
 set shield_left  [expr {$trunk_x - $trunk_gap}]
 set shield_right [expr {[column_x 0] - [m5_half $unit_side] - 0.6}]
-rect m5 $shield_left [row_y 9] $shield_right [row_y 0]
-foreach r {0 9} {
-    set y [row_y $r]
+foreach {r nets} $row_lines {
+    set sign [dict get $line_sign $r]
+    set near [expr {[row_y $r] + $sign * ($line_first - $trunk_gap)}]
+    set far  [expr {[row_y $r] + $sign * ($line_first + ([llength $nets] - 1) * $line_pitch + $trunk_gap)}]
+    rect m5 $shield_left $near $shield_right $far
+    set y [expr {($near + $far) / 2}]
     rect m5 $shield_right [expr {$y - $strap_m5 / 2}] [column_x 0] [expr {$y + $strap_m5 / 2}]
 }
 
@@ -322,8 +341,8 @@ foreach {r section direction slots} $rows {
     rect m6 [expr {$x - $strap_m6 / 2}] [expr {$y + $sign * ([m6_half $unit_side] - 0.5)}] \
         [expr {$x + $strap_m6 / 2}] [expr {$y + $sign * $shield_near}]
     rect m5 [expr {$x - $strap_m5 / 2}] [expr {$y + $sign * ([m5_half $unit_side] - 0.3)}] \
-        [expr {$x + $strap_m5 / 2}] [expr {$cut + $sign * 0.6}]
-    around via5 $x $cut $tv1_half $tv1_half
+        [expr {$x + $strap_m5 / 2}] [expr {$cut + $sign * ([lindex $pair_tv1 0] + 0.1)}]
+    around via5 $x $cut [lindex $pair_tv1 1] [lindex $pair_tv1 0]
 }
 
 #--- Side n -----------------------------------------------------------------
@@ -337,9 +356,11 @@ foreach shape $side_p_shapes {
     rect $layer $a1 $b1 $a2 $b2
 }
 foreach item $side_p_labels {
-    lassign $item name layer x y
-    lassign [turned $x $y] a b
-    pin [n_name $name] $layer $a $b
+    lassign $item name layer x1 y1 x2 y2
+    lassign [turned $x1 $y1] a1 b1
+    lassign [turned $x2 $y2] a2 b2
+    pin [n_name $name] $layer [expr {($a1 + $a2) / 2}] [expr {($b1 + $b2) / 2}] \
+        [expr {abs($a2 - $a1) / 2}] [expr {abs($b2 - $b1) / 2}]
 }
 foreach cap $caps {
     lassign $cap what x y side
@@ -364,7 +385,7 @@ foreach c {0 9} {
     rect m6 [expr {$x - $strap_m6 / 2}] [row_y 9] [expr {$x + $strap_m6 / 2}] [row_y 0]
     rect m5 [expr {$x - $strap_m5 / 2}] [row_y 9] [expr {$x + $strap_m5 / 2}] [row_y 0]
     for {set r 0} {$r < 9} {incr r} {
-        around via5 $x [expr {[row_y $r] - $pitch_y / 2}] $ring_cut $ring_cut
+        around via5 $x [expr {[row_y $r] - $pitch_y / 2}] [lindex $pair_tv1 1] [lindex $pair_tv1 0]
     }
 }
 foreach r {0 9} {
@@ -377,7 +398,31 @@ foreach r {0 9} {
 # the low rows of the two sides.
 set middle [expr {([row_y 4] + [row_y 5]) / 2.0}]
 rect m6 [column_x 0] [expr {$middle - $strap_m6 / 2}] [column_x 9] [expr {$middle + $strap_m6 / 2}]
-pin vss m6 [column_x 0] [row_y 0]
+pin vss m6 [column_x 0] [row_y 0] 1.0 1.0
+
+#--- Top-plate trunks, boundary and fill block ---------------------------------
+
+# Both trunks climb the sides past the top ring and run above it, over
+# nothing, to a pin on the top edge, mirrored about the array's axis.
+# Each climbs from the lowest top-plate row of either side, so the two
+# have the same length and load.
+set run_y [expr {[row_y 0] + [m5_half $unit_side] + $trunk_gap + $strap_m6 / 2}]
+set top_edge [expr {$run_y + $strap_m6 / 2 + $margin}]
+foreach side {p n} sign {-1 1} {
+    set x [expr {$centre_x + $sign * ($centre_x - $trunk_x)}]
+    set pin_x [expr {$centre_x + $sign * $pin_offset}]
+    rect m7 [expr {$x - $strap_m6 / 2}] [expr {[row_y 8] - $strap_m6 / 2}] [expr {$x + $strap_m6 / 2}] [expr {$run_y + $strap_m6 / 2}]
+    rect m7 $x [expr {$run_y - $strap_m6 / 2}] $pin_x [expr {$run_y + $strap_m6 / 2}]
+    rect m7 [expr {$pin_x - $strap_m6 / 2}] [expr {$run_y - $strap_m6 / 2}] [expr {$pin_x + $strap_m6 / 2}] $top_edge
+    pin top_$side m7 $pin_x [expr {$top_edge - 0.5}] [expr {$strap_m6 / 2}] 0.5
+}
+
+# The boundary lies at the line ends and the trunk ends, and the margin
+# past the rings elsewhere. Metal fill is blocked inside it (NoMetFiller),
+# so that the extracted array is what the chip holds.
+set boundary [list $left_end [expr {[row_y 9] - [m5_half $unit_side] - $margin}] \
+    [expr {2 * $centre_x - $left_end}] $top_edge]
+rect fillblock {*}$boundary
 
 #--- Checks -------------------------------------------------------------------
 
@@ -479,8 +524,8 @@ foreach shape $shapes {
 
 set ports {top_p top_n p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vss}
 foreach item $labels {
-    lassign $item name layer x y
-    box values $x $y $x $y
+    lassign $item name layer x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
     label $name c $layer
     set index [lsearch -exact $ports $name]
     if {$index >= 0} {
@@ -489,6 +534,12 @@ foreach item $labels {
         select clear
     }
 }
+
+# FIXED_BBOX is read in internal units, which Magic reports for the box
+box values {*}$boundary
+units internal
+property FIXED_BBOX [box values]
+units microns
 
 file mkdir [file dirname $output]
 select top cell
