@@ -7,7 +7,7 @@ KLAYOUT    ?= klayout
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/gds/cdac.gds
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture layout-fill
 
 layout: $(LAYOUT_GDS)
 
@@ -26,3 +26,12 @@ $(LAYOUT_GDS): layout/cdac.tcl cells/cdac.spice
 
 layout-picture: $(LAYOUT_GDS)
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(LAYOUT_GDS) -rd png=doc/cdac_layout.png
+
+#----------------------------------------------------------------------
+# Fill
+#----------------------------------------------------------------------
+
+# The kit's filler on a copy of the array, with and without its fill
+# block, each extracted and held against the plain extraction
+layout-fill: $(LAYOUT_GDS)
+	$(PYTHON) layout/fill_check.py --unblocked --out build/fill | tee build/fill.txt

@@ -16,6 +16,7 @@ LAYERS = [
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
+view.clear_layers()
 for (layer, datatype), colour in LAYERS:
     properties = pya.LayerPropertiesNode()
     properties.source = f"{layer}/{datatype}@1"

@@ -6,35 +6,60 @@
 import argparse
 import gzip
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from xml.etree import ElementTree
 
 import klayout.db as db
 
 #--- Kit layers ----------------------------------------------------------
 
-# GDS numbers of the drawing layers, from the layer definitions of the
-# SG13G2 KLayout DRC deck
-ACTIV       = (1, 0)
-CONT        = (6, 0)
-NSD_BLOCK   = (7, 21)
-PSD         = (14, 0)
-IND         = (27, 0)
-NWELL       = (31, 0)
-MIM         = (36, 0)
-PWELL_BLOCK = (46, 21)
-DIGISUB     = (60, 0)
+LAYER_TABLE = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-METALS = {
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "Metal3":    (30, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
+# Drawing layers by their names in the kit's KLayout layer table, which
+# gives the GDS numbers at run time
+LAYER_NAMES = {
+    "ACTIV":       "Activ.drawing",
+    "CONT":        "Cont.drawing",
+    "NSD_BLOCK":   "nSD.block",
+    "PSD":         "pSD.drawing",
+    "IND":         "IND.drawing",
+    "NWELL":       "NWell.drawing",
+    "MIM":         "MIM.drawing",
+    "PWELL_BLOCK": "PWell.block",
+    "DIGISUB":     "DigiSub.drawing",
 }
+METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
+
+
+def kit_layers(pdk_root=None):
+    """GDS layer and datatype of each layer the checks read, by name."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set, so the kit's layer table cannot be found")
+    path = Path(root) / LAYER_TABLE
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise LayoutError(f"{path}: cannot be read as a layer table ({error})")
+
+    table = {}
+    for entry in tree.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        match = re.fullmatch(r"\s*(\d+)/(\d+)(?:@\d+)?\s*", source or "")
+        if name and match:
+            table[name.strip()] = (int(match.group(1)), int(match.group(2)))
+
+    wanted = list(LAYER_NAMES.values()) + [f"{metal}.drawing" for metal in METAL_NAMES]
+    missing = [name for name in wanted if name not in table]
+    if missing:
+        raise LayoutError(f"{path}: no layer {', '.join(missing)}")
+    layers = {key: table[name] for key, name in LAYER_NAMES.items()}
+    layers["METALS"] = {metal: table[f"{metal}.drawing"] for metal in METAL_NAMES}
+    return layers
 
 #--- Limits --------------------------------------------------------------
 
@@ -68,8 +93,9 @@ WIDE_RULES = [
     WideRule("TM2.bR", "TopMetal2",  5.0,  50.0,  5.0),
 ]
 
-# Gaps up to twice a rule's space count towards the margin figure
+# Gaps up to twice a rule's space, and at least 2 um, are measured
 MARGIN_WINDOW      = 2.0
+GAP_WINDOW_UM      = 2.0
 CIRCLE_VERTICES    = 128
 MIM_MODELS         = ("cap_cmim", "cap_rfcmim")
 MIM_AREA_TOLERANCE = 0.01
@@ -112,12 +138,14 @@ def load(gds, top_name):
 
 class Flat:
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, layers):
         self.layout = layout
         self.cell = cell
         self.dbu = layout.dbu
+        self.layers = layers
 
-    def region(self, layer):
+    def region(self, name):
+        layer = self.layers["METALS"][name] if name in METAL_NAMES else self.layers[name]
         index = self.layout.find_layer(*layer)
         if index is None:
             return db.Region()
@@ -174,17 +202,17 @@ def farthest(areas, ties, start, resolution):
 
 
 def latchup(flat):
-    activ = flat.region(ACTIV)
-    psd = flat.region(PSD)
-    digisub = flat.region(DIGISUB)
+    activ = flat.region("ACTIV")
+    psd = flat.region("PSD")
+    digisub = flat.region("DIGISUB")
 
     # N+, PWell and pSD-PWell tie as derived in the kit's DRC deck, which
     # takes PWell as the extent less NWell, PWell:block and a 1 nm rim on the
     # DigiSub edge. A tie also needs a contact here.
     rim = digisub - digisub.sized(-max(1, flat.dbu_of(0.001)))
-    pwell = db.Region(flat.cell.bbox()) - flat.region(NWELL) - flat.region(PWELL_BLOCK) - rim
-    nplus = ((activ - (psd + flat.region(NSD_BLOCK))) & pwell).merged()
-    ties = (activ & psd & pwell).merged().covering(flat.region(CONT))
+    pwell = db.Region(flat.cell.bbox()) - flat.region("NWELL") - flat.region("PWELL_BLOCK") - rim
+    nplus = ((activ - (psd + flat.region("NSD_BLOCK"))) & pwell).merged()
+    ties = (activ & psd & pwell).merged().covering(flat.region("CONT"))
 
     limit = flat.dbu_of(LATCHUP_REACH_UM)
     resolution = max(1, flat.dbu_of(0.002))
@@ -255,33 +283,30 @@ def projected_run(pair):
 
 
 def wide_spacing(flat):
-    metals = {name: flat.region(layer).merged() for name, layer in METALS.items()}
-    inductor = flat.region(IND)
+    metals = {name: flat.region(name).merged() for name in METAL_NAMES}
+    inductor = flat.region("IND")
 
     lines = []
     violations = 0
     margin = None
-    wide_shapes = 0
-    counted = set()
+    figures = {}
 
     # The wide part is the opening by half the width and the run is the
     # projection of facing edges onto each other, as in the kit's DRC deck.
+    # Gaps are measured out to the window, past the rule's space, so that
+    # a layout that meets the rule still shows what was examined.
     for rule in WIDE_RULES:
         metal = metals[rule.layer]
-        if metal.is_empty():
-            continue
-
         drawn = metal - inductor if rule.name == "TM2.bR" else metal
         wide = wide_part(drawn, flat.dbu_of(rule.width_um / 2))
-        if rule.layer not in counted:
-            wide_shapes += wide.count()
-            counted.add(rule.layer)
-        if wide.is_empty():
-            continue
-
         space = flat.dbu_of(rule.space_um)
-        window = flat.dbu_of(MARGIN_WINDOW * rule.space_um)
-        for pair in gaps(metal, wide, window, flat.dbu_of(rule.run_um)):
+        window = flat.dbu_of(max(MARGIN_WINDOW * rule.space_um, GAP_WINDOW_UM))
+        found = [] if wide.is_empty() else gaps(metal, wide, window, flat.dbu_of(rule.run_um))
+
+        key = rule.name.replace(".", "_")
+        figures[f"wide_shapes_{key}"] = wide.count()
+        figures[f"gaps_{key}"] = len(found)
+        for pair in found:
             distance = pair.distance()
             slack = flat.um(distance - space)
             margin = slack if margin is None else min(margin, slack)
@@ -295,14 +320,19 @@ def wide_spacing(flat):
                          f"{flat.um(projected_run(pair)):.3f} um run at "
                          f"({flat.um(centre.x):.3f}, {flat.um(centre.y):.3f}) um, "
                          f"needs {rule.space_um:g} um")
+        if found:
+            closest = min(flat.um(pair.distance()) for pair in found)
+            figures[f"closest_{key}_um"] = round(closest, 3)
 
-    figures = {
+    figures.update({
         "wide_space_shapes":      sum(metal.count() for metal in metals.values()),
-        "wide_space_wide_shapes": wide_shapes,
+        "wide_space_wide_shapes": sum(figures[f"wide_shapes_{rule.name.replace('.', '_')}"]
+                                      for rule in WIDE_RULES if rule.name.endswith((".e", ".bR"))),
+        "wide_space_gaps":        sum(value for name, value in figures.items() if name.startswith("gaps_")),
         "wide_space_violations":  violations,
-    }
+    })
     if margin is None:
-        lines.append("wide spacing: no gap beside a wide line within twice its rule's space")
+        lines.append("wide spacing: no gap beside a wide line within the measuring window")
     else:
         figures["wide_space_margin_um"] = round(margin, 3)
     return figures, lines
@@ -374,7 +404,7 @@ def netlist_mims(path, top_name):
 
 
 def match_netlist(flat, path, top_name):
-    mims = flat.region(MIM).merged()
+    mims = flat.region("MIM").merged()
     drawn_count = mims.count()
     drawn_area = mims.area() * flat.dbu ** 2
     count, area = netlist_mims(path, top_name)
@@ -390,15 +420,15 @@ def match_netlist(flat, path, top_name):
 
 
 def check(gds, top_name, netlist=None):
+    layers = kit_layers()
     layout, cell = load(gds, top_name)
-    flat = Flat(layout, cell)
+    flat = Flat(layout, cell, layers)
     if flat.is_empty():
         raise LayoutError(f"{gds}: cell {top_name} holds no shapes")
 
-    read = [ACTIV] + list(METALS.values())
-    if all(flat.region(layer).is_empty() for layer in read):
+    if all(flat.region(name).is_empty() for name in ["ACTIV"] + METAL_NAMES):
         raise LayoutError(f"{gds}: cell {top_name} has nothing on Activ or on "
-                          f"{', '.join(METALS)}, so neither rule can be checked")
+                          f"{', '.join(METAL_NAMES)}, so neither rule can be checked")
 
     figures = match_netlist(flat, netlist, top_name) if netlist else {}
     lines = []

@@ -104,8 +104,17 @@ def main():
     for name, error in weights.boundary_errors(steps).items():
         print(f"{name}_error_lsb = {error:.4g}")
     print(f"bridge_error_lsb = {weights.worst_boundary_error(steps):.4g}")
-    for name, value in array_caps.read(os.environ["SIGNOFF_NETLIST"]).items():
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    for name, value in array_caps.read(netlist).items():
         print(f"{name} = {value:.4g}")
+
+    # Couplings of 1 fF and more, for the drivers' settling
+    pairs, _ = array_caps.parse(Path(netlist).read_text(errors="replace"))
+    for side in ("p", "n"):
+        for (first, second), value in sorted(array_caps.line_couplings(pairs, side).items(),
+                                             key=lambda item: -item[1]):
+            if value >= 1.0:
+                print(f"coupling_{first}_{second}_ff = {value:.4g}")
 
 
 if __name__ == "__main__":

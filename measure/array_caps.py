@@ -78,6 +78,19 @@ def _edge(w, l):
     return 2 * (w + l - 4 * INSET)
 
 
+def line_couplings(pairs, side):
+    """Capacitance between every two bottom-plate lines of one side that
+    couple at all, by pair of line names."""
+    lines = [side + line for section in SECTIONS.values() for line in section]
+    found = {}
+    for first_index, first in enumerate(lines):
+        for second in lines[first_index + 1:]:
+            value = pairs.get(frozenset((first, second)), 0.0)
+            if value > 0:
+                found[(first, second)] = value
+    return found
+
+
 def figures(pairs, mims):
     """Bridge-node parasitics, coupling across each bridge and top-plate wiring, per side.
 
@@ -117,6 +130,7 @@ def figures(pairs, mims):
         lower = {low} | own["mid"] | own["low"] | {f"mid_{other}", f"low_{other}"}
         lower |= {other + line for line in SECTIONS["mid"] + SECTIONS["low"]}
         result[f"top_to_lower_{side}_ff"] = sum(pairs.get(frozenset((top, net)), 0.0) for net in lower)
+        result[f"line_coupling_{side}_ff"] = max(line_couplings(pairs, side).values(), default=0.0)
     return result
 
 

@@ -121,6 +121,17 @@ def test_each_side_reads_its_own_nets(bigger):
     assert found[f"cross1_{bigger}_ff"] - found[f"cross1_{smaller}_ff"] == pytest.approx(0.5)
 
 
+def test_worst_line_coupling_is_between_two_lines_of_one_side():
+    values = {"cross1": 1.0, "cross2": 0.9, "cp1": 10.0, "cp2": 9.0, "top": 20.0}
+    text = array_text({"p": values, "n": values}).replace(
+        ".ends cdac", "CL1 p8 p7 3.5f\nCL2 p7 p8 0.5f\nCL3 p9 n9 9f\nCL4 n2 n1 2f\nCL5 p5 vss 7f\n.ends cdac")
+    pairs, mims = array_caps.parse(text)
+    found = array_caps.figures(pairs, mims)
+    assert found["line_coupling_p_ff"] == pytest.approx(4.0)
+    assert found["line_coupling_n_ff"] == pytest.approx(2.0)
+    assert array_caps.line_couplings(pairs, "n") == {("n2", "n1"): pytest.approx(2.0)}
+
+
 def test_a_missing_bridge_node_fails():
     values = {"cross1": 1.0, "cross2": 0.9, "cp1": 10.0, "cp2": 9.0, "top": 20.0}
     text = array_text({"p": values, "n": values}).replace("mid_n", "middle")

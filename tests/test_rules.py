@@ -2,6 +2,7 @@
 # test_rules.py  Known layouts for the own layout-rule checks
 #----------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import sys
@@ -216,3 +217,86 @@ def test_garbled_case_file_is_refused(tmp_path):
     bad.write_text("expect lub_violations 0\nrect 8/0 0 0 1\n")
     with pytest.raises(ValueError, match="bad.txt:2"):
         read_case(bad)
+
+#--- Each wide rule on its own layer -----------------------------------------
+
+# Typed from the SG13G2 layout rules, apart from the script's own table
+KIT_RULES = [
+    #  rule      GDS  width  run   space
+    ("M1.e",      8,  0.30,  1.0,  0.22),
+    ("M1.f",      8, 10.0,  10.0,  0.60),
+    ("M2.e",     10,  0.39,  1.0,  0.24),
+    ("M2.f",     10, 10.0,  10.0,  0.60),
+    ("M3.e",     30,  0.39,  1.0,  0.24),
+    ("M3.f",     30, 10.0,  10.0,  0.60),
+    ("M4.e",     50,  0.39,  1.0,  0.24),
+    ("M4.f",     50, 10.0,  10.0,  0.60),
+    ("M5.e",     67,  0.39,  1.0,  0.24),
+    ("M5.f",     67, 10.0,  10.0,  0.60),
+    ("TM2.bR",  134,  5.0,  50.0,  5.0),
+]
+EDGE = 0.01
+
+
+def pair_case(layer, width, space, wide_length, narrow_length):
+    """A wide line and a 0.2 um line beside it, both starting at y = 0."""
+    case = Case()
+    case.cells["top"] = [
+        ("rect", layer, 0, 0.0, 0.0, width, wide_length),
+        ("rect", layer, 0, width + space, 0.0, width + space + 0.2, narrow_length),
+    ]
+    return case
+
+
+def wide_figures(case, tmp_path):
+    result = run_rules(write_gds(case, tmp_path / "case.gds"), "top")
+    assert result.returncode == 0, result.stderr
+    return figures_of(result.stdout), result.stdout
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", KIT_RULES, ids=[rule[0] for rule in KIT_RULES])
+def test_each_rule_finds_its_gap(rule, layer, width, run, space, tmp_path):
+    found, text = wide_figures(pair_case(layer, width + 0.05, space - EDGE, run + 0.1, run + 0.1), tmp_path)
+    assert found["wide_space_violations"] == 1, text
+    assert sum(line.startswith(f"{rule} violation") for line in text.splitlines()) == 1, text
+    assert found[f"gaps_{rule.replace('.', '_')}"] >= 1, text
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", KIT_RULES, ids=[rule[0] for rule in KIT_RULES])
+def test_a_run_of_exactly_the_rule_passes(rule, layer, width, run, space, tmp_path):
+    found, text = wide_figures(pair_case(layer, width + 0.05, space - EDGE, run + 5.0, run), tmp_path)
+    assert found["wide_space_violations"] == 0, text
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", KIT_RULES, ids=[rule[0] for rule in KIT_RULES])
+def test_a_gap_of_exactly_the_space_passes(rule, layer, width, run, space, tmp_path):
+    found, text = wide_figures(pair_case(layer, width + 0.05, space, run + 0.1, run + 0.1), tmp_path)
+    assert found["wide_space_violations"] == 0, text
+    assert found[f"closest_{rule.replace('.', '_')}_um"] == pytest.approx(space, abs=1e-6), text
+
+
+@pytest.mark.parametrize("rule, layer, width, run, space", KIT_RULES, ids=[rule[0] for rule in KIT_RULES])
+def test_a_line_of_exactly_the_width_is_not_wide(rule, layer, width, run, space, tmp_path):
+    found, text = wide_figures(pair_case(layer, width, space - EDGE, run + 0.1, run + 0.1), tmp_path)
+    assert found[f"wide_shapes_{rule.replace('.', '_')}"] == 0, text
+    assert not any(line.startswith(f"{rule} violation") for line in text.splitlines()), text
+
+#--- Kit layer table -----------------------------------------------------------
+
+
+def test_a_missing_layer_table_fails(tmp_path):
+    case = read_case(CASES / "m1_miss_0p21.txt")
+    gds = write_gds(case, tmp_path / "case.gds")
+    command = [sys.executable, str(SCRIPT), str(gds), "top"]
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300, env=env)
+    assert result.returncode != 0
+    assert "cannot be read as a layer table" in result.stderr
+    assert not figures_of(result.stdout)
+
+
+def test_layers_come_from_the_kit_table():
+    layers = rules.kit_layers()
+    assert layers["PWELL_BLOCK"] == (46, 21)
+    assert layers["DIGISUB"] == (60, 0)
+    assert layers["METALS"]["TopMetal2"] == (134, 0)
