@@ -111,8 +111,8 @@ def fill_shapes(gds):
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(CELL)
-    return sum(db.Region(cell.begin_shapes_rec(index)).count()
-               for index in layout.layer_indexes() if layout.get_info(index).datatype == 22)
+    return sum(db.Region(cell.begin_shapes_rec(index)).count() for index in layout.layer_indexes()
+               if layout.get_info(index).datatype == 22 and layout.get_info(index).layer not in FRONT_FILL)
 
 #--- Cases ---------------------------------------------------------------
 
@@ -132,6 +132,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Kit metal fill around the array, extracted")
     parser.add_argument("--gds", default="build/gds/cdac.gds")
     parser.add_argument("--out", default=str(Path(os.environ.get("SIGNOFF_DIR", "build")) / "fill"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist of the unfilled array (default: extract it here)")
     parser.add_argument("--unblocked", action="store_true", help="also fill a copy without the fill block")
     args = parser.parse_args(argv)
 
@@ -143,19 +145,22 @@ def main(argv=None):
     shutil.rmtree(out, ignore_errors=True)
 
     try:
-        plain = out / "plain"
-        plain.mkdir(parents=True)
-        shutil.copy(gds, plain / f"{CELL}.gds")
-        base = extract(plain)
+        if args.netlist:
+            base = array_caps.read(args.netlist)
+        else:
+            plain = out / "plain"
+            plain.mkdir(parents=True)
+            shutil.copy(gds, plain / f"{CELL}.gds")
+            base = extract(plain)
         cases = [("blocked", True)] + ([("unblocked", False)] if args.unblocked else [])
         results = {name: case(gds, out / name, keep) for name, keep in cases}
-    except (FillError, subprocess.TimeoutExpired) as error:
+    except (FillError, array_caps.RecordError, subprocess.TimeoutExpired) as error:
         print(f"fill_check: error: {error}", file=sys.stderr)
         return 1
 
     worst = 0.0
     for name, (shapes, filled) in results.items():
-        print(f"{name}: {shapes} fill shapes")
+        print(f"{name}_metal_fill_shapes = {shapes}")
         for figure in FIGURES:
             shift = filled[figure] - base[figure]
             print(f"{name}_{figure} = {filled[figure]:.3f}")

@@ -2,6 +2,10 @@
 # test_array.py  Known answers for the array bench
 #----------------------------------------------------------------------
 
+import sys
+from pathlib import Path
+
+import klayout.db as db
 import pytest
 
 from measure import array_bench, array_caps, records, weights
@@ -205,3 +209,58 @@ def test_every_reading_has_its_run():
     commands = array_bench.runs()
     for name in array_bench.names():
         assert f"meas tran {name} " in commands
+
+#--- Fill copies -------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import fill_check  # noqa: E402
+
+
+def small_array(path, block=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cdac")
+    cell.shapes(layout.layer(67, 0)).insert(db.DBox(0, 0, 10, 10))
+    if block:
+        cell.shapes(layout.layer(160, 0)).insert(db.DBox(-3, -3, 13, 13))
+    layout.write(str(path))
+    return path
+
+
+def shapes_on(path, layer, datatype):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(layer, datatype)
+    return 0 if index is None else db.Region(layout.cell("cdac").begin_shapes_rec(index)).count()
+
+
+def test_a_framed_copy_keeps_or_drops_the_block(tmp_path):
+    gds = small_array(tmp_path / "cdac.gds")
+    fill_check.framed_copy(gds, tmp_path / "kept.gds", keep_block=True)
+    fill_check.framed_copy(gds, tmp_path / "dropped.gds", keep_block=False)
+    assert shapes_on(tmp_path / "kept.gds", 160, 0) == 1
+    assert shapes_on(tmp_path / "dropped.gds", 160, 0) == 0
+    assert shapes_on(tmp_path / "kept.gds", 39, 0) == 1
+
+
+def test_a_copy_without_a_block_to_drop_fails(tmp_path):
+    gds = small_array(tmp_path / "cdac.gds", block=False)
+    with pytest.raises(fill_check.FillError, match="no fill block"):
+        fill_check.framed_copy(gds, tmp_path / "dropped.gds", keep_block=False)
+
+
+def test_metal_fill_is_drawn_and_front_fill_taken_out(tmp_path):
+    layout = db.Layout()
+    layout.read(str(small_array(tmp_path / "cdac.gds")))
+    cell = layout.cell("cdac")
+    for layer in (1, 5, 67, 134):
+        cell.shapes(layout.layer(layer, 22)).insert(db.DBox(20, 20, 21, 21))
+    cell.shapes(layout.layer(39, 0)).insert(db.DBox(-30, -30, 40, 40))
+    layout.write(str(tmp_path / "filled.gds"))
+
+    assert fill_check.fill_shapes(tmp_path / "filled.gds") == 2
+    fill_check.as_drawn(tmp_path / "filled.gds")
+    assert shapes_on(tmp_path / "filled.gds", 67, 0) == 2
+    assert shapes_on(tmp_path / "filled.gds", 134, 0) == 1
+    for layer, datatype in ((1, 22), (5, 22), (67, 22), (39, 0)):
+        assert shapes_on(tmp_path / "filled.gds", layer, datatype) == 0

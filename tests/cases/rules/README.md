@@ -25,7 +25,8 @@ listed below.
 
 ## 2 Layers
 
-The cases use the SG13G2 drawing layers in the table below.
+The cases use the SG13G2 drawing layers in the table below. They are typed
+here on purpose, since the script reads its own from the kit's layer table.
 
 | Layer | GDS |
 |---|---|
@@ -39,7 +40,9 @@ The cases use the SG13G2 drawing layers in the table below.
 | Metal3 | 30/0 |
 | NWell | 31/0 |
 | MIM | 36/0 |
+| PWell:block | 46/21 |
 | Metal4 | 50/0 |
+| DigiSub | 60/0 |
 | Metal5 | 67/0 |
 | TopMetal1 | 126/0 |
 | TopMetal2 | 134/0 |
