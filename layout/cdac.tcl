@@ -70,7 +70,6 @@ set pad_small    {0.42 0.25}   ;# Metal3 or Metal5 around that pair
 set pair_tv1     {0.73 0.31}   ;# TopVia1, two 0.42 um cuts
 set pad_tv1      {0.83 0.41}   ;# Metal5 under a TopVia1 pair
 set pair_tv2     {1.93 0.95}   ;# TopVia2, two 0.9 um cuts
-set ring_cut     0.4      ;# TopVia1 between the ring straps
 set tm1_clear    1.7      ;# TopMetal1 space, 1.64 um and a margin
 
 proc column_x {c} {
@@ -86,7 +85,6 @@ proc row_y {r} {
 
 set centre_x  [expr {([column_x 1] + [column_x 8]) / 2.0}]
 set centre_y  [expr {([row_y 1] + [row_y 8]) / 2.0}]
-set channel_x [expr {([column_x 0] + [column_x 1]) / 2.0}]
 
 #--- Placement of side p -----------------------------------------------------
 
@@ -301,11 +299,9 @@ set trunk_x [expr {[column_x 0] - [m5_half $unit_side] - $trunk_gap}]
 set pad_right [expr {[column_x 1] - [m6_half [bridge_side cb1]] - $tm1_clear}]
 set pad_x [expr {($strip_left + $pad_right) / 2}]
 set pad_size [list [expr {($pad_right - $strip_left) / 2}] $pad_half]
-set top_ys {}
 foreach {r section direction slots} $rows {
     if {$section ne "top"} { continue }
     set y [row_y $r]
-    lappend top_ys $y
     around m6 $pad_x $y {*}$pad_size
     around via6 $pad_x $y {*}$pair_tv2
     around m7 $pad_x $y {*}$pad_size

@@ -99,7 +99,7 @@ def fill(source, target, log):
 
 
 def extract(folder):
-    run(["signoff", "extract", CONFIG, CELL, "-D", f"gds={folder.relative_to(ROOT)}",
+    run(["signoff", "extract", CONFIG, CELL, "-D", f"gds={folder}",
          "--out", str(folder / "signoff"), "--to", str(folder)], folder / "extract.log")
     netlist = folder / f"{CELL}.spice"
     if not netlist.is_file():
