@@ -492,3 +492,43 @@ before the change.
 
 The ratio was set for the slow corners, where the preamplifier settling
 row has the least margin.
+
+43. Top-plate trunks over the wiring row
+----------------------------------------
+
+Both trunks were first brought to pins 8 um apart at the top centre of
+the array. The array's share of the top-plate parasitic rose from 27.1
+to 35.9 fF, over the 33.5 fF row, because the fringe of a TopMetal2
+trunk is about 0.07 fF/um. The grounded Metal5 under the trunk is now
+kept only where the trunk crosses the bottom-plate lines, which saved
+0.7 fF. The horizontal run lies above the top dummy ring, over no other
+net, and the pins sit over the first and last unit columns, 56 um apart.
+The share is now 32.6 fF.
+
+44. Kit fill seen as no capacitance
+-----------------------------------
+
+Magic gives shapes on the kit's fill layers no capacitance, while they
+still screen the substrate, so the first filled extraction read Cp1
+0.49 fF lower with the fill block and 3.1 fF lower without it. The fill
+check now moves metal fill to the drawing layers, where each square is
+a floating net, and counts it as grounded, which bounds the shift from
+above. Without the block that reads +10.8 fF on Cp1.
+
+45. Active and poly fill extracted as transistors
+-------------------------------------------------
+
+Moved to the drawing layers, the kit's Activ and GatPoly fill formed
+1188 sg13_lv_nmos and failed the match. Magic writes no blockage for
+those two layers here, so the array does not keep them out. The fill
+check takes that fill out of its copy, so the fill figure leaves out
+Activ and GatPoly fill, and the README says so.
+
+46. Fill bench without the run's extraction
+-------------------------------------------
+
+signoff refused the first fill bench's figures, because the bench never
+read the extracted netlist of the run. The bench now holds the filled
+copy against that netlist. In the planted fault's copy of the tree the
+extraction folder could not be made relative to the tree, so it is
+passed as an absolute path.
