@@ -51,84 +51,84 @@ xmngrp4      trkg     trkg_b   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 * Both take two stages, so P and N plates move together and the top
 * plates keep their common mode. The pass gate on the N side stands
 * for the first inverter of the P side.
-xmppa9       pa9      l_dac9   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa9       pa9      l_dac9   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
-xmpdp9       dp9      pa9      vdd vdd sg13_lv_pmos w=4.32u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp9       dp9      pa9      vss vss sg13_lv_nmos w=1.80u l=0.13u ng=1
-xmpna9       na9      l_dac9   vdd vdd sg13_lv_pmos w=4.32u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna9       na9      l_dac9   vss vss sg13_lv_nmos w=1.80u l=0.13u ng=1
-xmnpass9     na9      vdd      dn9      vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass9     na9      vss      dn9      vdd sg13_lv_pmos w=2.16u l=0.13u ng=1
-xmppa8       pa8      l_dac8   vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa8       pa8      l_dac8   vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xmpdp8       dp8      pa8      vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp8       dp8      pa8      vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xmpna8       na8      l_dac8   vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna8       na8      l_dac8   vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xmnpass8     na8      vdd      dn8      vss sg13_lv_nmos w=0.62u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass8     na8      vss      dn8      vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
-xmppa7       pa7      l_dac7   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa7       pa7      l_dac7   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp7       dp7      pa7      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp7       dp7      pa7      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna7       na7      l_dac7   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna7       na7      l_dac7   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass7     na7      vdd      dn7      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass7     na7      vss      dn7      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa6       pa6      l_dac6   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa6       pa6      l_dac6   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp6       dp6      pa6      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp6       dp6      pa6      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna6       na6      l_dac6   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna6       na6      l_dac6   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass6     na6      vdd      dn6      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass6     na6      vss      dn6      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa5       pa5      l_dac5   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa5       pa5      l_dac5   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp5       dp5      pa5      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp5       dp5      pa5      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna5       na5      l_dac5   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna5       na5      l_dac5   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass5     na5      vdd      dn5      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass5     na5      vss      dn5      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa4       pa4      l_dac4   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa4       pa4      l_dac4   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp4       dp4      pa4      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp4       dp4      pa4      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna4       na4      l_dac4   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna4       na4      l_dac4   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass4     na4      vdd      dn4      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass4     na4      vss      dn4      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa3       pa3      l_dac3   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa3       pa3      l_dac3   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp3       dp3      pa3      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp3       dp3      pa3      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna3       na3      l_dac3   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna3       na3      l_dac3   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass3     na3      vdd      dn3      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass3     na3      vss      dn3      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa2       pa2      l_dac2   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa2       pa2      l_dac2   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp2       dp2      pa2      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp2       dp2      pa2      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna2       na2      l_dac2   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna2       na2      l_dac2   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass2     na2      vdd      dn2      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass2     na2      vss      dn2      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa1       pa1      l_dac1   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa1       pa1      l_dac1   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp1       dp1      pa1      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp1       dp1      pa1      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna1       na1      l_dac1   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna1       na1      l_dac1   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass1     na1      vdd      dn1      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass1     na1      vss      dn1      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xmppa0       pa0      l_dac0   vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
-xmnpa0       pa0      l_dac0   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xmpdp0       dp0      pa0      vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* P driver gates, fan-out 4
-xmndp0       dp0      pa0      vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmpna0       na0      l_dac0   vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
-xmnna0       na0      l_dac0   vss vss sg13_lv_nmos w=0.90u l=0.13u ng=1
-xmnpass0     na0      vdd      dn0      vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
-xmppass0     na0      vss      dn0      vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
+xmppa9       pa9      l_dac9   vdd vdd sg13_lv_pmos w=0.96u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa9       pa9      l_dac9   vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+xmpdp9       dp9      pa9      vdd vdd sg13_lv_pmos w=2.88u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp9       dp9      pa9      vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xmpna9       na9      l_dac9   vdd vdd sg13_lv_pmos w=2.88u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna9       na9      l_dac9   vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xmnpass9     na9      vdd      dn9      vss sg13_lv_nmos w=0.60u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass9     na9      vss      dn9      vdd sg13_lv_pmos w=1.44u l=0.13u ng=1
+xmppa8       pa8      l_dac8   vdd vdd sg13_lv_pmos w=0.68u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa8       pa8      l_dac8   vss vss sg13_lv_nmos w=0.28u l=0.13u ng=1
+xmpdp8       dp8      pa8      vdd vdd sg13_lv_pmos w=2.04u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp8       dp8      pa8      vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1
+xmpna8       na8      l_dac8   vdd vdd sg13_lv_pmos w=2.04u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna8       na8      l_dac8   vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1
+xmnpass8     na8      vdd      dn8      vss sg13_lv_nmos w=0.42u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass8     na8      vss      dn8      vdd sg13_lv_pmos w=1.02u l=0.13u ng=1
+xmppa7       pa7      l_dac7   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa7       pa7      l_dac7   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp7       dp7      pa7      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp7       dp7      pa7      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna7       na7      l_dac7   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna7       na7      l_dac7   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass7     na7      vdd      dn7      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass7     na7      vss      dn7      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa6       pa6      l_dac6   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa6       pa6      l_dac6   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp6       dp6      pa6      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp6       dp6      pa6      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna6       na6      l_dac6   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna6       na6      l_dac6   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass6     na6      vdd      dn6      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass6     na6      vss      dn6      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa5       pa5      l_dac5   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa5       pa5      l_dac5   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp5       dp5      pa5      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp5       dp5      pa5      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna5       na5      l_dac5   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna5       na5      l_dac5   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass5     na5      vdd      dn5      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass5     na5      vss      dn5      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa4       pa4      l_dac4   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa4       pa4      l_dac4   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp4       dp4      pa4      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp4       dp4      pa4      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna4       na4      l_dac4   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna4       na4      l_dac4   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass4     na4      vdd      dn4      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass4     na4      vss      dn4      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa3       pa3      l_dac3   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa3       pa3      l_dac3   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp3       dp3      pa3      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp3       dp3      pa3      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna3       na3      l_dac3   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna3       na3      l_dac3   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass3     na3      vdd      dn3      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass3     na3      vss      dn3      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa2       pa2      l_dac2   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa2       pa2      l_dac2   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp2       dp2      pa2      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp2       dp2      pa2      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna2       na2      l_dac2   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna2       na2      l_dac2   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass2     na2      vdd      dn2      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass2     na2      vss      dn2      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa1       pa1      l_dac1   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa1       pa1      l_dac1   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp1       dp1      pa1      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp1       dp1      pa1      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna1       na1      l_dac1   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna1       na1      l_dac1   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass1     na1      vdd      dn1      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass1     na1      vss      dn1      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmppa0       pa0      l_dac0   vdd vdd sg13_lv_pmos w=0.48u l=0.13u ng=1  ;* drives the dp stage at fan-out 3
+xmnpa0       pa0      l_dac0   vss vss sg13_lv_nmos w=0.20u l=0.13u ng=1
+xmpdp0       dp0      pa0      vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* P driver gates, fan-out 4
+xmndp0       dp0      pa0      vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmpna0       na0      l_dac0   vdd vdd sg13_lv_pmos w=1.44u l=0.13u ng=1  ;* N driver gates through the pass gate, fan-out 4
+xmnna0       na0      l_dac0   vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xmnpass0     na0      vdd      dn0      vss sg13_lv_nmos w=0.30u l=0.13u ng=1  ;* on resistance times the N driver gates matches the pa stage
+xmppass0     na0      vss      dn0      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
 .ends buffers

@@ -69,8 +69,8 @@ puts $out "* Both take two stages, so P and N plates move together and the top"
 puts $out "* plates keep their common mode. The pass gate on the N side stands"
 puts $out "* for the first inverter of the P side."
 foreach bit $bits {
-    # the MSB and bit 8 drivers carry 15.8 and 7.0 um of gate
-    set scale [expr {$bit == 9 ? 3.6 : ($bit == 8 ? 2.5 : 1.8)}]
+    # the MSB and bit 8 drivers carry 10.5 and 4.7 um of gate
+    set scale [expr {$bit == 9 ? 2.4 : ($bit == 8 ? 1.7 : 1.2)}]
     set wn [expr {0.50 * $scale}]
     set wp [expr {1.20 * $scale}]
     inverter pa$bit l_dac$bit pa$bit [expr {$wn / 3}] [expr {$wp / 3}] 0.13 "drives the dp stage at fan-out 3"

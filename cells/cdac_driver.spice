@@ -8,114 +8,114 @@
 *--- Side p --------------------------------------------------------
 
 * bit 9, 7 units
-xmpp9 p9   dp9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
-xmnp9 p9   dp9  vrefn vss sg13_lv_nmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmpp9 p9   dp9  vrefp vdd sg13_lv_pmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmnp9 p9   dp9  vrefn vss sg13_lv_nmos w=3.29u l=0.13u ng=1  ;* 0.47 um a unit of 7
 
 * bit 9, tracking unit
-xmpep9g  ep9g   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpp9g   p9g    dp9    ep9g vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnp9g   p9g    dp9    fp9g vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnep9g  fp9g   trkg_b vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpep9g  ep9g   trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpp9g   p9g    dp9    ep9g vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnp9g   p9g    dp9    fp9g vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnep9g  fp9g   trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
 * input switch, 1 um / 2 um for about 1 kohm over the input range
 xmstp9g  p9g    trkg   vinp  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xmstpp9g p9g    trkg_b vinp  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 
 * bit 8, 4 units
-xmpp8 p8   dp8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp8 p8   dp8  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpp8 p8   dp8  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp8 p8   dp8  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 7, 2 units
-xmpp7 p7   dp7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp7 p7   dp7  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpp7 p7   dp7  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp7 p7   dp7  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 6, tracking unit
-xmpep6  ep6    trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpp6   p6     dp6    ep6 vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnp6   p6     dp6    fp6 vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnep6  fp6    trkg_b vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpep6  ep6    trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpp6   p6     dp6    ep6 vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnp6   p6     dp6    fp6 vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnep6  fp6    trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
 * input switch, 1 um / 2 um for about 1 kohm over the input range
 xmstp6  p6     trkg   vinp  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xmstpp6 p6     trkg_b vinp  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 
 * bit 5, 4 units
-xmpp5 p5   dp5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp5 p5   dp5  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpp5 p5   dp5  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp5 p5   dp5  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 4, 2 units
-xmpp4 p4   dp4  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp4 p4   dp4  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpp4 p4   dp4  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp4 p4   dp4  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 3, 1 units
-xmpp3 p3   dp3  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnp3 p3   dp3  vrefn vss sg13_lv_nmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmpp3 p3   dp3  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnp3 p3   dp3  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 * bit 2, 4 units
-xmpp2 p2   dp2  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp2 p2   dp2  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpp2 p2   dp2  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp2 p2   dp2  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 1, 2 units
-xmpp1 p1   dp1  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp1 p1   dp1  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpp1 p1   dp1  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp1 p1   dp1  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 0, 1 units
-xmpp0 p0   dp0  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnp0 p0   dp0  vrefn vss sg13_lv_nmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmpp0 p0   dp0  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnp0 p0   dp0  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 *--- Side n --------------------------------------------------------
 
 * bit 9, 7 units
-xmpn9 n9   dn9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
-xmnn9 n9   dn9  vrefn vss sg13_lv_nmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmpn9 n9   dn9  vrefp vdd sg13_lv_pmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmnn9 n9   dn9  vrefn vss sg13_lv_nmos w=3.29u l=0.13u ng=1  ;* 0.47 um a unit of 7
 
 * bit 9, tracking unit
-xmpen9g  en9g   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpn9g   n9g    dn9    en9g vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnn9g   n9g    dn9    fn9g vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnen9g  fn9g   trkg_b vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpen9g  en9g   trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpn9g   n9g    dn9    en9g vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnn9g   n9g    dn9    fn9g vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnen9g  fn9g   trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
 * input switch, 1 um / 2 um for about 1 kohm over the input range
 xmstn9g  n9g    trkg   vinn  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xmstpn9g n9g    trkg_b vinn  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 
 * bit 8, 4 units
-xmpn8 n8   dn8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn8 n8   dn8  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpn8 n8   dn8  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn8 n8   dn8  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 7, 2 units
-xmpn7 n7   dn7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn7 n7   dn7  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpn7 n7   dn7  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn7 n7   dn7  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 6, tracking unit
-xmpen6  en6    trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmpn6   n6     dn6    en6 vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnn6   n6     dn6    fn6 vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmnen6  fn6    trkg_b vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpen6  en6    trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpn6   n6     dn6    en6 vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnn6   n6     dn6    fn6 vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmnen6  fn6    trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
 * input switch, 1 um / 2 um for about 1 kohm over the input range
 xmstn6  n6     trkg   vinn  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xmstpn6 n6     trkg_b vinn  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 
 * bit 5, 4 units
-xmpn5 n5   dn5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn5 n5   dn5  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpn5 n5   dn5  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn5 n5   dn5  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 4, 2 units
-xmpn4 n4   dn4  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn4 n4   dn4  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpn4 n4   dn4  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn4 n4   dn4  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 3, 1 units
-xmpn3 n3   dn3  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnn3 n3   dn3  vrefn vss sg13_lv_nmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmpn3 n3   dn3  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnn3 n3   dn3  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 * bit 2, 4 units
-xmpn2 n2   dn2  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn2 n2   dn2  vrefn vss sg13_lv_nmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmpn2 n2   dn2  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn2 n2   dn2  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 1, 2 units
-xmpn1 n1   dn1  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn1 n1   dn1  vrefn vss sg13_lv_nmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmpn1 n1   dn1  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn1 n1   dn1  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 0, 1 units
-xmpn0 n0   dn0  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnn0 n0   dn0  vrefn vss sg13_lv_nmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmpn0 n0   dn0  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnn0 n0   dn0  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 *--- Reference decoupling ---------------------------------------------
 

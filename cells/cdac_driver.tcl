@@ -5,20 +5,19 @@
 
 #--- Sizes ---------------------------------------------------------------
 
-# Per unit capacitor driven. In the drawn array neighbouring bottom-plate
-# lines couple by up to 33 fF, and at the MSB transition bits 9 and 8 move
-# in opposite directions, so the drivers are half again as wide as the
-# plates alone need. The MSB's seven units get 4.90/7.35 um.
+# Per unit capacitor driven. The drawn array spaces its bottom-plate lines
+# so that neighbours couple by at most 14 fF, and the MSB's seven units
+# get 3.29/4.90 um.
 #
 # The NMOS pulls a plate down to vrefn from its source at 0.2 V, with its
 # body on vss, while the PMOS has 1.0 V of drive from vrefp at any supply.
-# At 0.45 um a unit the N plates fell 0.6 ns behind the P plates at
-# ss_cold and the top-plate common mode jumped by 0.2 V. At 0.70 um the
-# two sides cross within 0.2 ns at every corner.
-set nmos_per_unit  0.70
-set pmos_per_unit  1.05
+# At 0.45 of the PMOS width the N plates fell 0.6 ns behind the P plates
+# at ss_cold and the top-plate common mode jumped by 0.2 V. At two thirds
+# of it the two sides cross within 0.3 ns at every corner.
+set nmos_per_unit  0.47
+set pmos_per_unit  0.70
 set nmos_min       0.30
-set pmos_min       0.70
+set pmos_min       0.47
 set length         0.13
 
 # bit  bottom net  units  tracks the input
