@@ -13,10 +13,12 @@ from measure import decks, harmonics, records, sampler_post, weights_post
 
 SOURCES = ["model/espsar_model.sv", "model/model_bench.sv"]
 BITS = 10
+RATE = 5e6
 
 # Share of A^n that a term a_n x^n puts into harmonic k of A cos, for
-# the harmonics 2 to 5 that the model carries
+# the fundamental and the harmonics 2 to 5 that the model carries
 HARMONIC_SHARE = {
+    (3, 1): 3 / 4, (5, 1): 5 / 8,
     (2, 2): 1 / 2, (4, 2): 1 / 2,
     (3, 3): 1 / 4, (5, 3): 5 / 16,
     (4, 4): 1 / 8,
@@ -32,32 +34,55 @@ def harmonic_amplitudes(terms, amplitude):
             for order in ORDERS}
 
 
+def fundamental_amplitude(terms, amplitude):
+    """Fundamental of the polynomial x + a2 x^2 + ... + a5 x^5 on a sine."""
+    return amplitude + sum(share * terms[f"a{power}"] * amplitude ** power
+                           for (power, harmonic), share in HARMONIC_SHARE.items() if harmonic == 1)
+
+
 #--- Parameters ---------------------------------------------------------
+
+def harmonic_ratios(held):
+    """Each harmonic of the held record over its fundamental, signed.
+
+    The sign is that of the harmonic's part in phase with the
+    fundamental, since a memoryless polynomial puts every harmonic in
+    phase.
+    """
+    if not held.amplitude(1) > 0:
+        raise records.RecordError("the sampler record holds no fundamental")
+    if len(held.phasors) < max(ORDERS):
+        raise records.RecordError(f"the sampler fit has {len(held.phasors)} harmonics, not {max(ORDERS)}")
+    fundamental = held.phasors[0] / abs(held.phasors[0])
+    ratios = {}
+    for order in ORDERS:
+        phasor = held.phasors[order - 1]
+        sign = math.copysign(1.0, (phasor * fundamental.conjugate() ** order).real)
+        ratios[order] = sign * abs(phasor) / held.amplitude(1)
+    return ratios
+
 
 def distortion_terms(held, source):
     """Input polynomial a2..a5 from the sampler's harmonic fits.
 
-    Each harmonic keeps its amplitude, with the sign of its part in
-    phase with the held fundamental, since a memoryless polynomial puts
-    every harmonic in phase. The terms are solved from the top order
-    down, because a5 also feeds the third harmonic and a4 the second.
+    The polynomial is solved so that, on the source's sine, each of its
+    harmonics stands to its own fundamental as the held harmonic stands
+    to the held fundamental. The gain from the input to the held plates,
+    the tracking group's share included, then drops out. The terms are
+    solved from the top order down, because a5 also feeds the third
+    harmonic and a4 the second, and again as the odd terms move the
+    fundamental.
     """
     amplitude = source.amplitude(1)
-    if not (amplitude > 0 and held.amplitude(1) > 0):
-        raise records.RecordError("the sampler record holds no fundamental")
-    gain = held.amplitude(1) / amplitude
-    if len(held.phasors) < max(ORDERS):
-        raise records.RecordError(f"the sampler fit has {len(held.phasors)} harmonics, not {max(ORDERS)}")
-    fundamental = held.phasors[0] / abs(held.phasors[0])
-    wanted = {}
-    for order in ORDERS:
-        phasor = held.phasors[order - 1]
-        sign = math.copysign(1.0, (phasor * fundamental.conjugate() ** order).real)
-        wanted[order] = sign * abs(phasor) / gain
+    if not amplitude > 0:
+        raise records.RecordError("the sampler record holds no source fundamental")
+    ratios = harmonic_ratios(held)
     terms = {f"a{order}": 0.0 for order in ORDERS}
-    for order in reversed(ORDERS):
-        rest = harmonic_amplitudes(terms, amplitude)[order]
-        terms[f"a{order}"] = (wanted[order] - rest) / (HARMONIC_SHARE[(order, order)] * amplitude ** order)
+    for _ in range(4):
+        fundamental = fundamental_amplitude(terms, amplitude)
+        for order in reversed(ORDERS):
+            rest = harmonic_amplitudes(terms, amplitude)[order] - terms[f"a{order}"] * HARMONIC_SHARE[(order, order)] * amplitude ** order
+            terms[f"a{order}"] = (ratios[order] * fundamental - rest) / (HARMONIC_SHARE[(order, order)] * amplitude ** order)
     return terms
 
 
@@ -65,8 +90,8 @@ def block_parameters(folder, noise=True):
     """Model parameters from the block decks at this run's corner.
 
     Returns the parameters and, for each, the bench that gave it. The
-    comparator noise and the top-plate capacitance are read only with
-    noise, since a noise-free run does not use them.
+    comparator noise is read only with noise, since a noise-free run
+    does not use it.
     """
     folder = Path(folder)
     values, sources = {}, {}
@@ -81,10 +106,11 @@ def block_parameters(folder, noise=True):
     values["top_cap_f"] = found["top_cap_ff"] * 1e-15
     sources.update({name: "weights" for name in values})
 
-    decks.run("benches/sampler.sp", folder)
+    log = decks.run("benches/sampler.sp", folder)
     held, source, _ = sampler_post.fits(folder / sampler_post.RECORD)
     values.update(distortion_terms(held, source))
-    sources.update({name: "sampler" for name in ["a2", "a3", "a4", "a5"]})
+    values["aperture_s"] = records.measures(log, ["aperture_ns"])["aperture_ns"] * 1e-9
+    sources.update({name: "sampler" for name in ["a2", "a3", "a4", "a5", "aperture_s"]})
 
     found = records.measures(decks.run("benches/comparator.sp", folder), ["offset_mv"])
     values["comparator_offset_v"] = found["offset_mv"] * 1e-3
@@ -103,8 +129,14 @@ def block_parameters(folder, noise=True):
     return values, sources
 
 
+# The aperture sets where the inputs are read, so it is applied to the
+# input list and never reaches the model file.
+INPUT_TIMING = ("aperture_s",)
+
+
 def write_parameters(path, values):
-    Path(path).write_text("".join(f"{name} {value:.9e}\n" for name, value in values.items()))
+    Path(path).write_text("".join(f"{name} {value:.9e}\n" for name, value in values.items()
+                                  if name not in INPUT_TIMING))
 
 
 def lsb_volts(values):
@@ -150,7 +182,10 @@ def convert(model, parameters, inputs, name, switches=(), seed=1):
     return codes
 
 
-def sine_inputs(amplitude, signal_bin, points, phase=0.3):
-    """Differential sine sampled once a frame, coherent over the record."""
-    k = numpy.arange(points)
-    return amplitude * numpy.sin(2 * math.pi * signal_bin * k / points + phase)
+def sine_inputs(amplitude, signal_bin, points, phase=0.3, delay=0.0):
+    """Differential sine sampled once a frame, coherent over the record.
+
+    Sample k is read delay seconds after frame k starts.
+    """
+    instants = numpy.arange(points) + delay * RATE
+    return amplitude * numpy.sin(2 * math.pi * signal_bin * instants / points + phase)

@@ -18,7 +18,7 @@ OVERRANGE = 1.03             # ramp span over the full scale
 
 # Each budget run adds one error to the quantiser of ideal steps. The
 # sampler's harmonics lie below what the difference of two quantised
-# records resolves, so their share comes from the polynomial itself.
+# records resolves, so their share comes from the sampler's own figure.
 QUANTISER = ["no_ktc", "no_comparator_noise", "no_distortion", "ideal_steps"]
 CONTRIBUTIONS = {
     "ktc": "no_ktc",
@@ -26,10 +26,16 @@ CONTRIBUTIONS = {
     "weights": "ideal_steps",
 }
 
+# The histogram's ramp is static, so it takes the static transfer and no
+# noise. With noise, 64 hits a code read their own counting noise, about
+# 0.19 LSB of DNL on a perfect converter.
+STATIC = ["no_ktc", "no_comparator_noise", "no_sampler_distortion", "static_transfer"]
+PERFECT = ["no_ktc", "no_comparator_noise", "no_distortion", "ideal_steps"]
+
 
 def distortion_rms(values, amplitude):
-    """Rms at the input of the harmonics that the static and sampler polynomials put on a sine."""
-    terms = {f"a{order}": values[f"a{order}"] + values.get(f"transfer{order}", 0.0) for order in model.ORDERS}
+    """Rms at the input of the harmonics that the sampler's polynomial puts on a sine."""
+    terms = {f"a{order}": values[f"a{order}"] for order in model.ORDERS}
     return math.sqrt(sum(level ** 2 / 2 for level in model.harmonic_amplitudes(terms, amplitude).values()))
 
 
@@ -45,7 +51,7 @@ def main():
     lsb = model.lsb_volts(values)
 
     # Spectrum
-    sine = model.sine_inputs(AMPLITUDE, SIGNAL_BIN, POINTS)
+    sine = model.sine_inputs(AMPLITUDE, SIGNAL_BIN, POINTS, delay=values["aperture_s"])
     result = spectrum.analyse(model.convert(compiled, parameters, sine, "sine", seed=seed), SIGNAL_BIN, POINTS)
     print(f"sndr_db = {result.sndr_db:.4g}")
     print(f"snr_db = {result.snr_db:.4g}")
@@ -78,14 +84,17 @@ def main():
     print(f"budget_sum_mv = {math.sqrt(max(sum(math.copysign(part ** 2, part) for part in parts), 0.0)) * 1e3:.4g}")
     print(f"budget_total_mv = {result.noise_rms * lsb * 1e3:.4g}")
 
-    # Ramp histogram
+    # Static linearity from the ramp histogram, beside a perfect converter's
     span = OVERRANGE * lsb * 2 ** model.BITS
     frames = int(HITS * OVERRANGE * 2 ** model.BITS)
     ramp = numpy.linspace(-span / 2, span / 2, frames)
-    found = histogram.linearity(model.convert(compiled, parameters, ramp, "ramp", seed=seed), model.BITS)
+    found = histogram.linearity(model.convert(compiled, parameters, ramp, "ramp", STATIC), model.BITS)
+    perfect = histogram.linearity(model.convert(compiled, parameters, ramp, "perfect", PERFECT), model.BITS)
     print(f"dnl_worst_lsb = {found.dnl_worst:.4g}")
     print(f"inl_worst_lsb = {found.inl_worst:.4g}")
     print(f"missing_codes = {found.missing}")
+    print(f"dnl_perfect_lsb = {perfect.dnl_worst:.4g}")
+    print(f"inl_perfect_lsb = {perfect.inl_worst:.4g}")
 
 
 if __name__ == "__main__":

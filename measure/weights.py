@@ -53,8 +53,9 @@ def boundary_steps(low, boundaries):
     zero). That bit's step is the sum below it plus the boundary step.
     """
     steps = [float(step) for step in low]
-    if any(not step > 0 for step in steps):
-        raise RecordError("a bit step is not positive")
+    for bit, step in enumerate(steps):
+        if not step > 0:
+            raise RecordError(f"the step of bit {bit} is not positive, so the bit is dead or swapped")
     for bit in range(len(steps), BITS):
         if bit not in boundaries:
             raise RecordError(f"no code boundary for bit {bit}")

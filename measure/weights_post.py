@@ -21,7 +21,9 @@ def figures(log):
     found = records.measures(log, NAMES)
     if not found["top_cap_ff"] > 0:
         raise records.RecordError(f"top-plate capacitance {found['top_cap_ff']} fF is not positive")
-    single = [abs(found[f"after{bit}"] - found[f"before{bit}"]) for bit in range(SINGLE)]
+    # Setting a bit from mid code pulls the top plates down, so a step
+    # that rises is a swapped bit and is rejected, not folded over.
+    single = [found[f"before{bit}"] - found[f"after{bit}"] for bit in range(SINGLE)]
     boundaries = {bit: found[f"after_boundary{bit}"] - found[f"before_boundary{bit}"] for bit in CODES}
     steps = weights.boundary_steps(single, boundaries)
     nulls = [(found[f"null_input{index}"], int(found[f"null_code{index}"]), found[f"null_residue{index}"])

@@ -32,7 +32,8 @@ module espsar_front (
   real temperature;          // C
 
   // Run switches
-  bit  ktc_on, comparator_noise_on, distortion_on, ideal_steps;
+  bit  ktc_on, comparator_noise_on, ideal_steps;
+  bit  sampler_distortion_on, static_transfer_on;
   int  seed;
 
   real held;                 // top-plate differential at the end of track
@@ -102,8 +103,15 @@ module espsar_front (
     load_parameters(path);
     ktc_on              = !$test$plusargs("no_ktc");
     comparator_noise_on = !$test$plusargs("no_comparator_noise");
-    distortion_on       = !$test$plusargs("no_distortion");
     ideal_steps         = $test$plusargs("ideal_steps");
+
+    // The sampler's polynomial holds the whole front-end distortion at
+    // 2.408 MHz, the static curvature included, so the two never add. A
+    // slow input takes the static curvature from the nulls alone.
+    sampler_distortion_on = !$test$plusargs("no_distortion") && !$test$plusargs("no_sampler_distortion");
+    static_transfer_on    = !$test$plusargs("no_distortion") && $test$plusargs("static_transfer");
+    if (sampler_distortion_on && static_transfer_on)
+      $fatal(1, "espsar_front: +static_transfer needs +no_sampler_distortion");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
     // Equal binary steps of the same full scale
@@ -133,10 +141,10 @@ module espsar_front (
 
   function automatic real distorted(input real v);
     real out = v;
-    if (distortion_on) begin
+    if (static_transfer_on)
       for (int k = 2; k <= 3; k++) out += curvature[k] * v ** k;
+    if (sampler_distortion_on)
       for (int k = 2; k <= 5; k++) out += distortion[k] * v ** k;
-    end
     return out;
   endfunction
 

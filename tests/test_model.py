@@ -3,16 +3,20 @@
 #----------------------------------------------------------------------
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy
 import pytest
 
-from measure import harmonics, model, records, spectrum, weights
+from measure import decks, harmonics, model, model_bench, records, spectrum, weights, weights_post
 
 RATE = 5e6
 TONE = 1973 / 4096 * RATE
 AMPLITUDE = 0.8
 LSB = 1.5625e-3
+BOLTZMANN = 1.380649e-23
+CASES = Path(__file__).resolve().parent / "cases" / "model"
 
 #--- Sampler terms ------------------------------------------------------
 
@@ -38,6 +42,20 @@ def test_fifth_order_term_feeds_the_third_harmonic():
     levels = model.harmonic_amplitudes({"a2": 0.0, "a3": 0.0, "a4": 0.0, "a5": 1.0}, 1.0)
     assert levels[3] == pytest.approx(5 / 16)
     assert levels[5] == pytest.approx(1 / 16)
+
+
+@pytest.mark.parametrize("gain", [0.99, 0.5, -0.87])
+def test_model_harmonics_stand_to_its_fundamental_as_the_held_ones(gain):
+    # Whatever the gain from the input to the held plates, the model's
+    # harmonics over its own fundamental are the held record's
+    terms = {"a2": 2e-4, "a3": -3e-3, "a4": 5e-4, "a5": 1.5e-3}
+    held, source = fitted(terms, gain)
+    found = model.distortion_terms(held, source)
+    ratios = model.harmonic_ratios(held)
+    fundamental = model.fundamental_amplitude(found, AMPLITUDE)
+    for order, level in model.harmonic_amplitudes(found, AMPLITUDE).items():
+        assert level / fundamental == pytest.approx(ratios[order], rel=1e-6, abs=1e-12)
+        assert abs(ratios[order]) == pytest.approx(held.amplitude(order) / held.amplitude(1), rel=1e-12)
 
 
 def test_a_record_without_a_fundamental_is_rejected():
@@ -192,3 +210,141 @@ def test_a_garbled_parameter_file_fails(compiled):
     path.write_text("gain one\n")
     with pytest.raises(records.RecordError, match="failed"):
         model.convert(compiled, path, [0.1], "garbled")
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 85.0])
+def test_ktc_noise_is_that_of_two_plates(compiled, temperature):
+    # Steps of 10 uV put about nine LSB under the noise, so the codes read
+    # it with a quantisation error near 0.1 % of its power
+    unit = 10e-6
+    path = parameters(compiled.parent, top_cap_f=1e-12, temperature_c=temperature,
+                      **{f"step{bit}_v": unit * 2 ** bit for bit in range(10)})
+    spread = []
+    for seed in range(1, 6):
+        codes = model.convert(compiled, path, numpy.zeros(400), f"ktc{seed}",
+                              ["no_comparator_noise", "no_distortion", "ideal_steps"], seed=seed)
+        spread.append(codes - codes.mean())
+    found = numpy.sqrt(numpy.mean(numpy.concatenate(spread) ** 2)) * unit
+    expected = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / 1e-12)
+    assert found == pytest.approx(expected, rel=0.1)
+
+
+def test_static_transfer_adds_its_curvature(compiled):
+    # +-0.4003 V plus 0.01 v^2 and 0.05 v^3, in LSB of 1.5625 mV: 259.27 and -257.22
+    inputs = numpy.array([-0.4003, 0.4003])
+    path = parameters(compiled.parent, transfer2=0.01, transfer3=0.05)
+    static = model.convert(compiled, path, inputs, "static", QUIET + ["no_sampler_distortion", "static_transfer"])
+    assert list(static) == [512 - 258, 512 + 259]
+
+
+def test_sampler_distortion_is_counted_once(compiled):
+    # a3 alone gives +-258.24 LSB, the plain input +-256.19
+    inputs = numpy.array([-0.4003, 0.4003])
+    path = parameters(compiled.parent, a3=0.05, transfer2=0.01, transfer3=0.05)
+    sine = model.convert(compiled, path, inputs, "dynamic", QUIET)
+    assert list(sine) == [512 - 259, 512 + 258]
+    plain = model.convert(compiled, path, inputs, "plain", QUIET + ["no_sampler_distortion"])
+    assert list(plain) == [512 - 257, 512 + 256]
+    with pytest.raises(records.RecordError, match="failed"):
+        model.convert(compiled, path, inputs, "both", QUIET + ["static_transfer"])
+
+#--- Canned block decks --------------------------------------------------------
+
+CANNED = {"weights.sp": "weights.log", "sampler.sp": "sampler.log", "comparator.sp": "comparator.log",
+          "comparator_noise.sp": "comparator_noise.log"}
+
+
+def canned_parameters(tmp_path, monkeypatch, **replaced):
+    files = {**CANNED, **replaced}
+
+    def run(deck, folder):
+        name = Path(deck).name
+        target = Path(folder) / name.replace(".sp", ".log")
+        shutil.copy(CASES / files[name], target)
+        if name == "sampler.sp":
+            shutil.copy(CASES / "sampler_held.txt", Path(folder) / "sampler_held.txt")
+        return target
+
+    monkeypatch.setattr(decks, "run", run)
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    return model.block_parameters(tmp_path)
+
+
+def test_weights_figures_of_a_canned_log():
+    found = weights_post.figures(CASES / "weights.log")
+    assert found["gain"] == pytest.approx(0.85, rel=1e-9)
+    assert found["offset_mv"] == pytest.approx(-0.2, rel=1e-7)
+    assert found["transfer2"] == pytest.approx(0.001, rel=1e-6)
+    assert found["transfer3"] == pytest.approx(0.003, rel=1e-6)
+    assert found["top_cap_ff"] == pytest.approx(780.0, rel=1e-12)
+    for bit in range(7):
+        assert found[f"step{bit}_v"] == pytest.approx(1.5e-3 * 2 ** bit, rel=1e-12)
+    # Each top bit is the sum below it plus its boundary step
+    assert found["step7_v"] == pytest.approx(0.1921, rel=1e-12)
+    assert found["step8_v"] == pytest.approx(0.3840, rel=1e-12)
+    assert found["step9_v"] == pytest.approx(0.7681, rel=1e-12)
+    lsb = 1.5347 / 1023
+    assert found["lsb_mv"] == pytest.approx(lsb / 0.85 * 1e3, rel=1e-9)
+    assert found["full_scale_vpp"] == pytest.approx(1024 * lsb / 0.85, rel=1e-9)
+    assert found["code512_error_lsb"] == pytest.approx(1.5e-3 / lsb - 1, rel=1e-9)
+    assert found["code768_error_lsb"] == pytest.approx(1.4e-3 / lsb - 1, rel=1e-9)
+    assert found["bridge1_error_lsb"] == pytest.approx(1.5e-3 / lsb - 1, rel=1e-9)
+    assert found["code640_error_lsb"] == pytest.approx(1.6e-3 / lsb - 1, rel=1e-9)
+
+
+def test_a_swapped_bit_is_not_folded_over():
+    with pytest.raises(records.RecordError, match="bit 3"):
+        weights_post.figures(CASES / "weights_swapped.log")
+
+
+def test_block_parameters_of_canned_decks_in_their_units(tmp_path, monkeypatch):
+    values, sources = canned_parameters(tmp_path, monkeypatch)
+    assert values["gain"] == pytest.approx(0.85, rel=1e-9)
+    assert values["offset_v"] == pytest.approx(-0.2e-3, rel=1e-7)
+    assert values["transfer3"] == pytest.approx(0.003, rel=1e-6)
+    assert values["step0_v"] == pytest.approx(1.5e-3, rel=1e-12)
+    assert values["step9_v"] == pytest.approx(0.7681, rel=1e-12)
+    assert values["top_cap_f"] == pytest.approx(780e-15, rel=1e-12)
+    assert values["comparator_offset_v"] == pytest.approx(0.45e-3, rel=1e-12)
+    assert values["comparator_noise_v"] == pytest.approx(0.25e-3, rel=1e-12)
+    assert values["aperture_s"] == pytest.approx(0.312e-9, rel=1e-12)
+    assert values["temperature_c"] == 85.0
+    for name, value in {"a2": 2e-4, "a3": -3e-3, "a4": 5e-4, "a5": 1.5e-3}.items():
+        assert values[name] == pytest.approx(value, rel=1e-3)
+    assert sources["a3"] == sources["aperture_s"] == "sampler"
+    assert sources["step9_v"] == "weights"
+    assert sources["comparator_noise_v"] == "comparator_noise"
+
+
+def test_block_parameters_need_the_aperture(tmp_path, monkeypatch):
+    with pytest.raises(records.RecordError, match="aperture_ns"):
+        canned_parameters(tmp_path, monkeypatch, **{"sampler.sp": "sampler_no_aperture.log"})
+
+
+def test_the_aperture_stays_out_of_the_model_file(tmp_path, monkeypatch, compiled):
+    values, _ = canned_parameters(tmp_path, monkeypatch)
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, values)
+    assert "aperture" not in path.read_text()
+    assert model.convert(compiled, path, [0.0], "canned", QUIET)[0] in range(500, 525)
+
+#--- Input LSB and distortion budget -----------------------------------------------
+
+
+def test_lsb_volts_is_the_mean_step_at_the_input():
+    values = {"gain": 0.8, **{f"step{bit}_v": LSB * 2 ** bit for bit in range(10)}}
+    assert model.lsb_volts(values) == pytest.approx(LSB / 0.8, rel=1e-12)
+    values["step9_v"] += 1023 * LSB
+    assert model.lsb_volts(values) == pytest.approx(2 * LSB / 0.8, rel=1e-12)
+
+
+def test_distortion_rms_is_the_sampler_harmonics_alone():
+    values = {"a2": 0.0, "a3": -0.004, "a4": 0.0, "a5": 0.0, "transfer2": 0.5, "transfer3": 0.5}
+    third = 0.004 * AMPLITUDE ** 3 / 4
+    assert model_bench.distortion_rms(values, AMPLITUDE) == pytest.approx(third / math.sqrt(2), rel=1e-12)
+    values.update(a2=0.002, a5=0.001)
+    second = 0.002 * AMPLITUDE ** 2 / 2
+    third = -0.004 * AMPLITUDE ** 3 / 4 + 0.001 * 5 / 16 * AMPLITUDE ** 5
+    fifth = 0.001 * AMPLITUDE ** 5 / 16
+    expected = math.sqrt((second ** 2 + third ** 2 + fifth ** 2) / 2)
+    assert model_bench.distortion_rms(values, AMPLITUDE) == pytest.approx(expected, rel=1e-12)
