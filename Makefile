@@ -8,7 +8,7 @@ CONFIG  := signoff/espsar.toml
 
 NETLISTS := cells/cdac.spice cells/cdac_driver.spice cells/buffers.spice benches/weights.sp
 
-.PHONY: all build netlists test check ramp ramp-long crossings clean
+.PHONY: all build netlists test check ramp ramp-long sine crossings clean
 
 all: build ramp
 
@@ -49,6 +49,36 @@ ramp-long: build
 	  grep -q "^row ramp_inl, \(met\|missed\)" build/ramp/long_$$0.log || \
 	    { cat build/ramp/long_$$0.log; echo "ramp-long: slice $$0 did not run"; exit 1; }'
 	$(PYTHON) -m measure.ramp_long build/ramp/long_*/spec/ramp/ss_cold/command.log | tee build/ramp/long.txt
+
+# A coherent sine of 64 conversions, 2.42 MHz at 1.6 Vpp, on transistors
+# at each corner, in slices of SINE_SLICE conversions that each continue
+# the same record after their own warm-up frame. One job a corner runs
+# only the block decks for the model, which then converts the same
+# sampled inputs with its noise off. Not part of CI.
+SINE_CORNERS ?= tt ss_hot ss_cold ff_cold
+SINE_JOBS    ?= 2
+SINE_SLICE   ?= 8
+SINE_TONE    ?= 31
+
+sine: build
+	@for corner in $(SINE_CORNERS); do \
+	  rm -rf build/sine/$$corner; mkdir -p build/sine/$$corner; \
+	  echo $$corner parameters 0 0; \
+	  for start in $$(seq 0 $(SINE_SLICE) 63); do \
+	    echo $$corner slice_$$start $$start $$((64 - start < $(SINE_SLICE) ? 64 - start : $(SINE_SLICE))); \
+	  done; \
+	done | \
+	xargs -P $(SINE_JOBS) -L 1 sh -c '\
+	  $(SIGNOFF) sim $(CONFIG) ramp -D tone=$(SINE_TONE) -D start=$$2 -D frames=$$3 --corner $$0 -j 1 \
+	    --out build/sine/$$0/$$1 > build/sine/$$0/$$1.log 2>&1; \
+	  grep -q "^cpu_s = " build/sine/$$0/$$1/spec/ramp/$$0/command.log 2>/dev/null || \
+	    { cat build/sine/$$0/$$1.log; echo "sine: $$1 at $$0 did not run"; exit 1; }'
+	@for corner in $(SINE_CORNERS); do \
+	  echo "--- $$corner"; \
+	  $(PYTHON) -m measure.sine --out build/sine/$$corner/model build/sine/$$corner/*/spec/ramp/$$corner/command.log \
+	    > build/sine/$$corner/summary.txt 2>&1; status=$$?; \
+	  cat build/sine/$$corner/summary.txt; [ $$status -eq 0 ] || exit 1; \
+	done
 
 define ramp_run
 mkdir -p build/ramp; \

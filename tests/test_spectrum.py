@@ -178,3 +178,28 @@ def test_harmonics_that_cannot_be_told_apart_are_rejected():
     assert spectrum.analyse(values, 3, 16, harmonics=8).sndr_db > 100
     with pytest.raises(RecordError, match="7 and 9 .* bin 5"):
         spectrum.analyse(values, 3, 16, harmonics=9)
+
+#--- 64-point record ----------------------------------------------------------
+
+SHORT = 64
+SHORT_BIN = 31
+
+
+def test_short_record_harmonics_fold_apart():
+    # 2 x 31 = 62 folds to 2, 3 x 31 = 93 aliases to 29, 4 x 31 = 124 to
+    # 60 and so 4, 5 x 31 = 155 to 27, 6 x 31 = 186 to 58 and so 6
+    assert spectrum.harmonic_bins(SHORT_BIN, SHORT, 6) == {2: 2, 3: 29, 4: 4, 5: 27, 6: 6}
+
+
+def test_short_record_reads_a_known_harmonic_and_quantiser():
+    turns = 2 * math.pi * SHORT_BIN * numpy.arange(SHORT) / SHORT + PHASE
+    values = MIDSCALE + AMPLITUDE * numpy.sin(turns) + AMPLITUDE * 10 ** (-60 / 20) * numpy.sin(3 * turns)
+    found = spectrum.analyse(values, SHORT_BIN, SHORT, harmonics=6)
+    levels = {order: dbc for order, _, dbc in found.harmonic_list}
+    assert levels[3] == pytest.approx(-60, abs=1e-6)
+    assert found.sfdr_dbc == pytest.approx(60, abs=1e-6)
+    assert found.spur_bin == 29
+    analog = MIDSCALE + AMPLITUDE * numpy.sin(turns)
+    codes = quantise(analog)
+    expected = decibels(AMPLITUDE ** 2 / 2 / numpy.mean((codes - analog) ** 2))
+    assert spectrum.analyse(codes, SHORT_BIN, SHORT, harmonics=6).sndr_db == pytest.approx(expected, abs=0.3)
