@@ -106,10 +106,12 @@ def block_parameters(folder, noise=True):
     values["top_cap_f"] = found["top_cap_ff"] * 1e-15
     sources.update({name: "weights" for name in values})
 
-    log = decks.run("benches/sampler.sp", folder)
-    held, source, _ = sampler_post.fits(folder / sampler_post.RECORD)
+    decks.run("benches/sampler.sp", folder)
+    record = folder / sampler_post.RECORD
+    held, source, _ = sampler_post.fits(record)
     values.update(distortion_terms(held, source))
-    values["aperture_s"] = records.measures(log, ["aperture_ns"])["aperture_ns"] * 1e-9
+    tone = records.columns(record, 5, harmonics.LEAST_SAMPLES)[0, 4]
+    values["aperture_s"] = sampler_post.aperture(held, source, folder / sampler_post.CLOCK, tone)
     sources.update({name: "sampler" for name in ["a2", "a3", "a4", "a5", "aperture_s"]})
 
     found = records.measures(decks.run("benches/comparator.sp", folder), ["offset_mv"])

@@ -254,15 +254,16 @@ CANNED = {"weights.sp": "weights.log", "sampler.sp": "sampler.log", "comparator.
           "comparator_noise.sp": "comparator_noise.log"}
 
 
-def canned_parameters(tmp_path, monkeypatch, **replaced):
-    files = {**CANNED, **replaced}
+def canned_parameters(tmp_path, monkeypatch, clock=True):
 
     def run(deck, folder):
         name = Path(deck).name
         target = Path(folder) / name.replace(".sp", ".log")
-        shutil.copy(CASES / files[name], target)
+        shutil.copy(CASES / CANNED[name], target)
         if name == "sampler.sp":
             shutil.copy(CASES / "sampler_held.txt", Path(folder) / "sampler_held.txt")
+            if clock:
+                shutil.copy(CASES / "sampler_clock.txt", Path(folder) / "sampler_clock.txt")
         return target
 
     monkeypatch.setattr(decks, "run", run)
@@ -307,7 +308,7 @@ def test_block_parameters_of_canned_decks_in_their_units(tmp_path, monkeypatch):
     assert values["top_cap_f"] == pytest.approx(780e-15, rel=1e-12)
     assert values["comparator_offset_v"] == pytest.approx(0.45e-3, rel=1e-12)
     assert values["comparator_noise_v"] == pytest.approx(0.25e-3, rel=1e-12)
-    assert values["aperture_s"] == pytest.approx(0.312e-9, rel=1e-12)
+    assert values["aperture_s"] == pytest.approx(0.312e-9, rel=1e-6)
     assert values["temperature_c"] == 85.0
     for name, value in {"a2": 2e-4, "a3": -3e-3, "a4": 5e-4, "a5": 1.5e-3}.items():
         assert values[name] == pytest.approx(value, rel=1e-3)
@@ -317,8 +318,8 @@ def test_block_parameters_of_canned_decks_in_their_units(tmp_path, monkeypatch):
 
 
 def test_block_parameters_need_the_aperture(tmp_path, monkeypatch):
-    with pytest.raises(records.RecordError, match="aperture_ns"):
-        canned_parameters(tmp_path, monkeypatch, **{"sampler.sp": "sampler_no_aperture.log"})
+    with pytest.raises(records.RecordError, match="sampler_clock.txt"):
+        canned_parameters(tmp_path, monkeypatch, clock=False)
 
 
 def test_the_aperture_stays_out_of_the_model_file(tmp_path, monkeypatch, compiled):

@@ -18,11 +18,14 @@ GAIN, OFFSET, SECOND, THIRD = 0.85, -0.2e-3, 0.001, 0.003
 NULL_INPUTS = (-0.7, -0.45, -0.2, 0.2, 0.45, 0.7)
 TOP_CAP_FF = 780.0
 
-# Sampler bench: held gain 0.5 and a2..a5 below on a 0.8 V sine
+# Sampler bench: held gain 0.5 and a2..a5 below on a 0.8 V sine, the
+# held sample taken 0.412 ns after the nominal edge and trk at mid-rail
+# 0.1 ns after it, so an aperture of 0.312 ns
 SAMPLER_GAIN = 0.5
 TERMS = {2: 2e-4, 3: -3e-3, 4: 5e-4, 5: 1.5e-3}
 TONE = 1973 / 4096 * 5e6
-APERTURE_NS = 0.312
+LATE = 0.412e-9
+CLOCK_DELAY = 0.1e-9
 
 
 def line(name, value):
@@ -55,16 +58,22 @@ def weights_log(swapped_bit=None):
 def sampler_record():
     times = 100e-9 + (numpy.arange(64) + 1) * 3.2e-6 / 16
     source = 0.8 * numpy.sin(2 * math.pi * TONE * times + 0.4)
-    held = SAMPLER_GAIN * (source + sum(term * source ** order for order, term in TERMS.items())) + 1e-3
+    sampled = 0.8 * numpy.sin(2 * math.pi * TONE * (times + LATE) + 0.4)
+    held = SAMPLER_GAIN * (sampled + sum(term * sampled ** order for order, term in TERMS.items())) + 1e-3
     return "".join(f"{t:.12e} {h:.12e} {0.6:.12e} {s:.12e} {TONE:.12e}\n" for t, h, s in zip(times, held, source))
+
+
+def sampler_clock():
+    times = 100e-9 + (numpy.arange(64) + 1) * 3.2e-6 / 16
+    return "".join(f"{t:.12e} {CLOCK_DELAY:.12e}\n" for t in times)
 
 
 def main():
     (HERE / "weights.log").write_text(weights_log())
     (HERE / "weights_swapped.log").write_text(weights_log(swapped_bit=3))
     (HERE / "sampler_held.txt").write_text(sampler_record())
-    (HERE / "sampler.log").write_text(line("stress_v", 1.2) + line("aperture_ns", APERTURE_NS))
-    (HERE / "sampler_no_aperture.log").write_text(line("stress_v", 1.2))
+    (HERE / "sampler_clock.txt").write_text(sampler_clock())
+    (HERE / "sampler.log").write_text(line("stress_v", 1.2))
     (HERE / "comparator.log").write_text(line("offset_mv", 0.45) + line("gain", 8.1))
     (HERE / "comparator_noise.log").write_text(line("noise_mv", 0.25) + line("load_noise_mv", 0.19))
 
