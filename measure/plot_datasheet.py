@@ -56,15 +56,18 @@ def plot_spectrum(run, corner, output):
 
 
 def plot_linearity(run, corner, output):
-    found = histogram.linearity(codes(Path(run) / "spec" / "model" / corner / "model_ramp_codes.txt"))
+    folder = Path(run) / "spec" / "model" / corner
+    found = histogram.linearity(codes(folder / "model_ramp_codes.txt"))
+    perfect = histogram.linearity(codes(folder / "model_perfect_codes.txt"))
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 4.4))
     axes[0].plot(found.codes, found.dnl, linewidth=0.6)
     axes[0].set_ylabel("DNL (LSB)")
     axes[1].plot(found.codes, found.inl, linewidth=0.6)
     axes[1].set_ylabel("INL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Model at {corner}, ramp histogram: DNL {found.dnl_worst:+.2f}, "
-                      f"INL {found.inl_worst:+.2f} LSB", fontsize=9)
+    axes[0].set_title(f"Model at {corner}, noise off, ramp histogram: DNL {found.dnl_worst:+.2f}, "
+                      f"INL {found.inl_worst:+.2f} LSB (perfect converter {perfect.dnl_worst:+.2f}, "
+                      f"{perfect.inl_worst:+.2f})", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
