@@ -81,8 +81,9 @@ def distortion_terms(held, source):
     for _ in range(4):
         fundamental = fundamental_amplitude(terms, amplitude)
         for order in reversed(ORDERS):
-            rest = harmonic_amplitudes(terms, amplitude)[order] - terms[f"a{order}"] * HARMONIC_SHARE[(order, order)] * amplitude ** order
-            terms[f"a{order}"] = (ratios[order] * fundamental - rest) / (HARMONIC_SHARE[(order, order)] * amplitude ** order)
+            own = HARMONIC_SHARE[(order, order)] * amplitude ** order
+            rest = harmonic_amplitudes(terms, amplitude)[order] - terms[f"a{order}"] * own
+            terms[f"a{order}"] = (ratios[order] * fundamental - rest) / own
     return terms
 
 
