@@ -163,7 +163,8 @@ def compile_model(folder):
 
 def convert(model, parameters, inputs, name, switches=(), seed=1):
     """Codes of the model for one differential input a frame."""
-    folder = Path(model).parent
+    model = Path(model).resolve()
+    folder = model.parent
     name = f"model_{name}"      # apart from the block decks' own files
     inputs = numpy.asarray(inputs, dtype=float)
     if inputs.ndim != 1 or not len(inputs) or not numpy.all(numpy.isfinite(inputs)):
@@ -172,7 +173,7 @@ def convert(model, parameters, inputs, name, switches=(), seed=1):
     code_file = folder / f"{name}_codes.txt"
     input_file.write_text("".join(f"{value:.12e}\n" for value in inputs))
     code_file.unlink(missing_ok=True)
-    command = ["vvp", "-n", str(model), f"+parameters={parameters}", f"+inputs={input_file}",
+    command = ["vvp", "-n", str(model), f"+parameters={Path(parameters).resolve()}", f"+inputs={input_file}",
                f"+codes={code_file}", f"+seed={seed}"] + [f"+{switch}" for switch in switches]
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
