@@ -2,10 +2,12 @@
 # test_sine.py  Transistor sine summary on synthetic slice logs
 #----------------------------------------------------------------------
 
+import math
+
 import numpy
 import pytest
 
-from measure import model, ramp_bench, records, sine
+from measure import decks, ramp_bench, records, sine
 
 LSB = 1.5625e-3
 TONE = 31
@@ -60,6 +62,19 @@ def test_summary_finds_the_sampling_offset(tmp_path):
     assert lines[1].startswith("transistors  SNDR 6")
     assert lines[2].startswith("model        SNDR 6")
     assert sum(line.startswith("sample ") for line in lines) == ramp_bench.POINTS
+
+@pytest.mark.parametrize("start", [0, 8, 56])
+def test_each_slice_continues_the_record(tmp_path, monkeypatch, start):
+    words = {}
+    monkeypatch.setattr(decks, "run_template", lambda template, folder, given: words.update(given))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, "none")
+    ramp_bench.run_sine(tmp_path, 8, TONE, start)
+    frequency, phase = float(words["FREQUENCY"]), math.radians(float(words["PHASE"]))
+    instants = ramp_bench.FIRST + numpy.arange(8) * ramp_bench.FRAME
+    deck = float(words["AMPLITUDE"]) * numpy.sin(2 * math.pi * frequency * instants + phase)
+    assert deck == pytest.approx(ramp_bench.sine_value(TONE, start + numpy.arange(8)), abs=1e-7)
+    assert frequency == pytest.approx(2.421875e6, rel=1e-12)
 
 #--- Rejected slices -----------------------------------------------------
 
