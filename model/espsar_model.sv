@@ -104,6 +104,7 @@ module espsar_front (
     ktc_on              = !$test$plusargs("no_ktc");
     comparator_noise_on = !$test$plusargs("no_comparator_noise");
     ideal_steps         = $test$plusargs("ideal_steps");
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
     // The sampler's polynomial holds the whole front-end distortion at
     // 2.408 MHz, the static curvature included, so the two never add. A
@@ -112,7 +113,6 @@ module espsar_front (
     static_transfer_on    = !$test$plusargs("no_distortion") && $test$plusargs("static_transfer");
     if (sampler_distortion_on && static_transfer_on)
       $fatal(1, "espsar_front: +static_transfer needs +no_sampler_distortion");
-    if (!$value$plusargs("seed=%d", seed)) seed = 1;
 
     // Equal binary steps of the same full scale
     if (ideal_steps) begin
