@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from measure import decks, harmonics, model, model_bench, records, spectrum, weights, weights_post
+from measure import decks, harmonics, model, model_bench, ramp_bench, records, spectrum, weights, weights_post
 
 RATE = 5e6
 TONE = 1973 / 4096 * RATE
@@ -247,6 +247,13 @@ def test_sampler_distortion_is_counted_once(compiled):
     assert list(plain) == [512 - 257, 512 + 256]
     with pytest.raises(records.RecordError, match="failed"):
         model.convert(compiled, path, inputs, "both", QUIET + ["static_transfer"])
+
+
+def test_ramp_and_histogram_leave_the_sampler_distortion_off(compiled):
+    inputs = numpy.array([-0.4003, 0.4003])
+    path = parameters(compiled.parent, a3=0.05)
+    for switches in (ramp_bench.RAMP_SWITCHES, model_bench.STATIC):
+        assert list(model.convert(compiled, path, inputs, "slow", switches)) == [512 - 257, 512 + 256]
 
 #--- Canned block decks --------------------------------------------------------
 
