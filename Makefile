@@ -69,7 +69,7 @@ sine: build
 	  done; \
 	done | \
 	xargs -P $(SINE_JOBS) -L 1 sh -c '\
-	  $(SIGNOFF) sim $(CONFIG) ramp -D tone=$(SINE_TONE) -D start=$$2 -D frames=$$3 --corner $$0 -j 1 \
+	  $(SIGNOFF) sim $(CONFIG) ramp -D tone=$(SINE_TONE) -D start=$$2 -D frames=$$3 --corner $$0 --samples 0 -j 1 \
 	    --out build/sine/$$0/$$1 > build/sine/$$0/$$1.log 2>&1; \
 	  grep -q "^cpu_s = " build/sine/$$0/$$1/spec/ramp/$$0/command.log 2>/dev/null || \
 	    { cat build/sine/$$0/$$1.log; echo "sine: $$1 at $$0 did not run"; exit 1; }'
