@@ -7,10 +7,10 @@
 
 * off while trkg is high, so the plate follows the input through the sampler
 .subckt cdac_group plate code trkg trkg_b vrefp vrefn vdd vss
-xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmp   plate code   enp   vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmn   plate code   enn   vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
-xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmp   plate code   enp   vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmn   plate code   enn   vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
+xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
 .ends cdac_group
 
 .subckt cdac_driver dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trkg trkg_b p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vrefp vrefn vdd vss
@@ -18,90 +18,90 @@ xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* twice the uni
 *--- Side p --------------------------------------------------------
 
 * bit 9, 7 units
-xmpp9 p9   dp9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
-xmnp9 p9   dp9  vrefn vss sg13_lv_nmos w=3.15u l=0.13u ng=1  ;* 0.45 um a unit of 7
+xmpp9 p9   dp9  vrefp vdd sg13_lv_pmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmnp9 p9   dp9  vrefn vss sg13_lv_nmos w=3.29u l=0.13u ng=1  ;* 0.47 um a unit of 7
 
 * bit 9, tracking unit; its input switch is in the sampler
 xgroupp9g p9g  dp9  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 8, 4 units
-xmpp8 p8   dp8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp8 p8   dp8  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpp8 p8   dp8  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp8 p8   dp8  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 7, 2 units
-xmpp7 p7   dp7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp7 p7   dp7  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpp7 p7   dp7  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp7 p7   dp7  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 6, tracking unit; its input switch is in the sampler
 xgroupp6 p6   dp6  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 5, 4 units
-xmpp5 p5   dp5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp5 p5   dp5  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpp5 p5   dp5  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp5 p5   dp5  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 4, 2 units
-xmpp4 p4   dp4  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp4 p4   dp4  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpp4 p4   dp4  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp4 p4   dp4  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 3, 1 units
-xmpp3 p3   dp3  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnp3 p3   dp3  vrefn vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* 0.45 um a unit of 1
+xmpp3 p3   dp3  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnp3 p3   dp3  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 * bit 2, 4 units
-xmpp2 p2   dp2  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnp2 p2   dp2  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpp2 p2   dp2  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnp2 p2   dp2  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 1, 2 units
-xmpp1 p1   dp1  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnp1 p1   dp1  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpp1 p1   dp1  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnp1 p1   dp1  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 0, 1 units
-xmpp0 p0   dp0  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnp0 p0   dp0  vrefn vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* 0.45 um a unit of 1
+xmpp0 p0   dp0  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnp0 p0   dp0  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 *--- Side n --------------------------------------------------------
 
 * bit 9, 7 units
-xmpn9 n9   dn9  vrefp vdd sg13_lv_pmos w=7.35u l=0.13u ng=1  ;* 1.05 um a unit of 7
-xmnn9 n9   dn9  vrefn vss sg13_lv_nmos w=3.15u l=0.13u ng=1  ;* 0.45 um a unit of 7
+xmpn9 n9   dn9  vrefp vdd sg13_lv_pmos w=4.90u l=0.13u ng=1  ;* 0.70 um a unit of 7
+xmnn9 n9   dn9  vrefn vss sg13_lv_nmos w=3.29u l=0.13u ng=1  ;* 0.47 um a unit of 7
 
 * bit 9, tracking unit; its input switch is in the sampler
 xgroupn9g n9g  dn9  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 8, 4 units
-xmpn8 n8   dn8  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn8 n8   dn8  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpn8 n8   dn8  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn8 n8   dn8  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 7, 2 units
-xmpn7 n7   dn7  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn7 n7   dn7  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpn7 n7   dn7  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn7 n7   dn7  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 6, tracking unit; its input switch is in the sampler
 xgroupn6 n6   dn6  trkg trkg_b vrefp vrefn vdd vss cdac_group
 
 * bit 5, 4 units
-xmpn5 n5   dn5  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn5 n5   dn5  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpn5 n5   dn5  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn5 n5   dn5  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 4, 2 units
-xmpn4 n4   dn4  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn4 n4   dn4  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpn4 n4   dn4  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn4 n4   dn4  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 3, 1 units
-xmpn3 n3   dn3  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnn3 n3   dn3  vrefn vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* 0.45 um a unit of 1
+xmpn3 n3   dn3  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnn3 n3   dn3  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 * bit 2, 4 units
-xmpn2 n2   dn2  vrefp vdd sg13_lv_pmos w=4.20u l=0.13u ng=1  ;* 1.05 um a unit of 4
-xmnn2 n2   dn2  vrefn vss sg13_lv_nmos w=1.80u l=0.13u ng=1  ;* 0.45 um a unit of 4
+xmpn2 n2   dn2  vrefp vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* 0.70 um a unit of 4
+xmnn2 n2   dn2  vrefn vss sg13_lv_nmos w=1.88u l=0.13u ng=1  ;* 0.47 um a unit of 4
 
 * bit 1, 2 units
-xmpn1 n1   dn1  vrefp vdd sg13_lv_pmos w=2.10u l=0.13u ng=1  ;* 1.05 um a unit of 2
-xmnn1 n1   dn1  vrefn vss sg13_lv_nmos w=0.90u l=0.13u ng=1  ;* 0.45 um a unit of 2
+xmpn1 n1   dn1  vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* 0.70 um a unit of 2
+xmnn1 n1   dn1  vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* 0.47 um a unit of 2
 
 * bit 0, 1 units
-xmpn0 n0   dn0  vrefp vdd sg13_lv_pmos w=1.05u l=0.13u ng=1  ;* 1.05 um a unit of 1
-xmnn0 n0   dn0  vrefn vss sg13_lv_nmos w=0.45u l=0.13u ng=1  ;* 0.45 um a unit of 1
+xmpn0 n0   dn0  vrefp vdd sg13_lv_pmos w=0.70u l=0.13u ng=1  ;* 0.70 um a unit of 1
+xmnn0 n0   dn0  vrefn vss sg13_lv_nmos w=0.47u l=0.13u ng=1  ;* 0.47 um a unit of 1
 
 *--- Reference decoupling ---------------------------------------------
 
