@@ -6,9 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/espsar.toml
 
-NETLISTS := cells/cdac.spice cells/cdac_driver.spice cells/buffers.spice benches/weights.sp
+NETLISTS := cells/cdac.spice cells/cdac_driver.spice cells/buffers.spice benches/weights.sp \
+            benches/power_blocks.sp
 
-.PHONY: all build netlists test check ramp ramp-long sine crossings clean
+.PHONY: all build netlists test check ramp ramp-long sine crossings power-blocks clean
 
 all: build ramp
 
@@ -24,12 +25,18 @@ cells/%.spice: cells/%.tcl
 benches/%.sp: benches/%.tcl
 	tclsh $<
 
+benches/power_blocks.sp: benches/power.sp cells/espsar.spice
+
 include rtl/logic.mk
 include flow/flow.mk
 include layout/layout.mk
 include benches/crossings.mk
 
 #--- Runs -------------------------------------------------------------------
+
+# The analog power at tt split by block, for the README; outside CI.
+power-blocks: build
+	$(SIGNOFF) sim benches/frontend.toml power_blocks --corner tt --out build/power_blocks
 
 # An open row, such as one whose figure is not built yet, makes signoff
 # sim exit non-zero, so the rule judges the run by the ramp row itself:

@@ -4,6 +4,7 @@
 * Typed out by buffers.tcl; edit that script, not this file.
 
 .subckt buffers clk clk_l l_trk l_dec l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 trk trk_b trkg trkg_b en strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss
+*.PININFO clk:I clk_l:O l_trk:I l_dec:I l_dac9:I l_dac8:I l_dac7:I l_dac6:I l_dac5:I l_dac4:I l_dac3:I l_dac2:I l_dac1:I l_dac0:I trk:O trk_b:O trkg:O trkg_b:O en:O strobe:O dp9:O dp8:O dp7:O dp6:O dp5:O dp4:O dp3:O dp2:O dp1:O dp0:O dn9:O dn8:O dn7:O dn6:O dn5:O dn4:O dn3:O dn2:O dn1:O dn0:O vdd:B vss:B
 
 *--- Clock receiver ---------------------------------------------------
 
@@ -123,6 +124,7 @@ xmppass0     na0      vss      dn0      vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
 *--- Track chain ------------------------------------------------------
 
 .subckt buffers_track l_trk trk trk_b trkg trkg_b vdd vss
+*.PININFO l_trk:I trk:O trk_b:O trkg:O trkg_b:O vdd:B vss:B
 xmplead1     lead_b   l_trk    vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1  ;* one logic load beside the group NOR
 xmnlead1     lead_b   l_trk    vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
 xmplead2     lead     lead_b   vdd vdd sg13_lv_pmos w=0.70u l=0.26u ng=1  ;* holds the sampler two stages behind the group enables, slow edge for trk1
@@ -140,10 +142,10 @@ xctrk       trk      vss cap_cmim w=3.6u l=3.6u  ;* 20 fF
 * stay off until they have fallen. trkg rises from l_trk two stages ahead
 * of trk_b, which starts the bootstrap, and falls only after trk, delayed
 * by about 0.4 ns in long channels, has fallen too.
-xmplate1     late_b   trk      vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
-xmnlate1     late_b   trk      vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
-xmplate2     late     late_b   vdd vdd sg13_lv_pmos w=0.70u l=0.50u ng=1  ;* long channel for delay
-xmnlate2     late     late_b   vss vss sg13_lv_nmos w=0.30u l=0.50u ng=1
+xmplate1     late_b   trk      vdd vdd sg13_lv_pmos w=0.70u l=1.00u ng=1  ;* long channel for delay
+xmnlate1     late_b   trk      vss vss sg13_lv_nmos w=0.30u l=1.00u ng=1
+xmplate2     late     late_b   vdd vdd sg13_lv_pmos w=0.70u l=1.00u ng=1  ;* long channel for delay
+xmnlate2     late     late_b   vss vss sg13_lv_nmos w=0.30u l=1.00u ng=1
 xmpnor1      nor      l_trk    vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=1  ;* two in series, twice the inverter's width
 xmpnor2      trkg_b   late     nor vdd sg13_lv_pmos w=2.80u l=0.13u ng=1
 xmnnor1      trkg_b   l_trk    vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1  ;* four enable gates and trkg's inverter

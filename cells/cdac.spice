@@ -4,6 +4,7 @@
 * Typed out by cdac.tcl; edit that script, not this file.
 
 .subckt cdac top_p top_n p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vss
+*.PININFO top_p:B top_n:B p9:I p9g:I p8:I p7:I p6:I p5:I p4:I p3:I p2:I p1:I p0:I n9:I n9g:I n8:I n7:I n6:I n5:I n4:I n3:I n2:I n1:I n0:I vss:B
 
 *--- Side p --------------------------------------------------------
 

@@ -93,6 +93,7 @@ foreach side {p n} {
     foreach net {9 9g 8 7 6 5 4 3 2 1 0} { lappend ports $side$net }
 }
 puts $out ".subckt cdac top_p top_n [join $ports] vss"
+puts $out "*.PININFO top_p:B top_n:B [join [lmap port $ports {set port $port:I}]] vss:B"
 foreach side {p n} {
     puts $out ""
     puts $out "*--- Side $side [string repeat - 56]"

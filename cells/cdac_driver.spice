@@ -7,6 +7,7 @@
 
 * off while trkg is high, so the plate follows the input through the sampler
 .subckt cdac_group plate code trkg trkg_b vrefp vrefn vdd vss
+*.PININFO plate:O code:I trkg:I trkg_b:I vrefp:B vrefn:B vdd:B vss:B
 xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
 xmp   plate code   enp   vdd sg13_lv_pmos w=1.40u l=0.13u ng=1  ;* twice the unit, in a stack of two
 xmn   plate code   enn   vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the unit, in a stack of two
@@ -14,6 +15,7 @@ xmne  enn   trkg_b vrefn vss sg13_lv_nmos w=0.94u l=0.13u ng=1  ;* twice the uni
 .ends cdac_group
 
 .subckt cdac_driver dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 trkg trkg_b p9 p9g p8 p7 p6 p5 p4 p3 p2 p1 p0 n9 n9g n8 n7 n6 n5 n4 n3 n2 n1 n0 vrefp vrefn vdd vss
+*.PININFO dp9:I dp8:I dp7:I dp6:I dp5:I dp4:I dp3:I dp2:I dp1:I dp0:I dn9:I dn8:I dn7:I dn6:I dn5:I dn4:I dn3:I dn2:I dn1:I dn0:I trkg:I trkg_b:I p9:O p9g:O p8:O p7:O p6:O p5:O p4:O p3:O p2:O p1:O p0:O n9:O n9g:O n8:O n7:O n6:O n5:O n4:O n3:O n2:O n1:O n0:O vrefp:B vrefn:B vdd:B vss:B
 
 *--- Side p --------------------------------------------------------
 

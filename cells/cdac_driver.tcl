@@ -57,6 +57,7 @@ puts $out "*--- Tracking unit [string repeat - 52]"
 puts $out ""
 puts $out "* off while trkg is high, so the plate follows the input through the sampler"
 puts $out ".subckt cdac_group plate code trkg trkg_b vrefp vrefn vdd vss"
+puts $out "*.PININFO plate:O code:I trkg:I trkg_b:I vrefp:B vrefn:B vdd:B vss:B"
 puts $out [format "xmpe  enp   trkg   vrefp vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wp $length]
 puts $out [format "xmp   plate code   enp   vdd sg13_lv_pmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wp $length]
 puts $out [format "xmn   plate code   enn   vss sg13_lv_nmos w=%.2fu l=%.2fu ng=1  ;* twice the unit, in a stack of two" $wn $length]
@@ -73,6 +74,7 @@ foreach side {p n} {
     foreach net {9 9g 8 7 6 5 4 3 2 1 0} { lappend plates $side$net }
 }
 puts $out ".subckt cdac_driver [join $inputs] trkg trkg_b [join $plates] vrefp vrefn vdd vss"
+puts $out "*.PININFO [join [lmap pin $inputs {set pin $pin:I}]] trkg:I trkg_b:I [join [lmap pin $plates {set pin $pin:O}]] vrefp:B vrefn:B vdd:B vss:B"
 
 foreach side {p n} {
     puts $out ""

@@ -7,6 +7,7 @@
 
 .subckt espsar_core vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 + l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 cmp vdd vss
+*.PININFO vinp:I vinn:I vrefp:B vrefn:B clk:I clk_l:O l_trk:I l_dec:I l_dac9:I l_dac8:I l_dac7:I l_dac6:I l_dac5:I l_dac4:I l_dac3:I l_dac2:I l_dac1:I l_dac0:I cmp:O vdd:B vss:B
 
 *--- Sampler and array --------------------------------------------------
 
@@ -38,6 +39,7 @@ xbuffers clk clk_l l_trk l_dec
 
 .subckt espsar vinp vinn vrefp vrefn clk rst_n
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd vss
+*.PININFO vinp:I vinn:I vrefp:B vrefn:B clk:I rst_n:I data9:O data8:O data7:O data6:O data5:O data4:O data3:O data2:O data1:O data0:O valid:O vdd:B vss:B
 
 xcore  vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 +      l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 cmp vdd vss espsar_core

@@ -3,6 +3,7 @@
 *----------------------------------------------------------------------
 
 .subckt sampler vinp vinn top_p top_n p9g p6 n9g n6 trk trk_b vdd vss
+*.PININFO vinp:I vinn:I top_p:B top_n:B p9g:B p6:B n9g:B n6:B trk:I trk_b:I vdd:B vss:B
 
 *--- Delayed clocks ----------------------------------------------------
 
@@ -24,6 +25,11 @@ cwire_arm   trk_rc   vss 1f   ;* to both xmarm
 * xmarm_p and xmoff2_p is armed only for the first ns of hold, so the
 * falling trk_b at track start does not kick mid_p below ground.
 
+* At track start the group plates float from the moment their inverters
+* let go until gate_p turns their switches on, and the top plates, already
+* moving to the new input, kick them up to 0.3 V past it. The capacitors
+* hold that kick well under 1.32 V.
+
 * switch and dummy
 xmsw_p     top_p  gate_p vinp   vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* minimum length for Ron, two fingers to halve gate resistance
 xmdum_p    vinn   vss    top_p  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* copies the switch Cds from vinn, so feedthrough is common mode
@@ -31,6 +37,8 @@ xmdum_p    vinn   vss    top_p  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2  ;* copi
 * tracking group, on the switch's gate and source, so it opens with the top plate
 xmgrp9_p   p9g    gate_p vinp   vss    sg13_lv_nmos w=1.0u l=0.13u       ;* 45 fF unit, 1.2 to 2 kohm at ss_cold; wider costs sampler_drive
 xmgrp6_p   p6     gate_p vinp   vss    sg13_lv_nmos w=1.0u l=0.13u       ;* as xmgrp9_p
+xcgrp9_p   p9g    vss    cap_cmim w=3.7u l=3.7u                          ;* 21 fF, see below
+xcgrp6_p   p6     vss    cap_cmim w=3.7u l=3.7u                          ;* as xcgrp9_p
 
 * boot capacitor
 xcboot_p   boot_p base_p cap_cmim w=11.5u l=11.5u                        ;* 200 fF, keeps Vgs above 0.9 V against about 30 fF on gate_p
@@ -68,6 +76,8 @@ xmdum_n    vinp   vss    top_n  vss    sg13_lv_nmos w=5.0u l=0.13u ng=2
 
 xmgrp9_n   n9g    gate_n vinn   vss    sg13_lv_nmos w=1.0u l=0.13u
 xmgrp6_n   n6     gate_n vinn   vss    sg13_lv_nmos w=1.0u l=0.13u
+xcgrp9_n   n9g    vss    cap_cmim w=3.7u l=3.7u
+xcgrp6_n   n6     vss    cap_cmim w=3.7u l=3.7u
 
 xcboot_n   boot_n base_n cap_cmim w=11.5u l=11.5u
 

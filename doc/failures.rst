@@ -532,3 +532,97 @@ read the extracted netlist of the run. The bench now holds the filled
 copy against that netlist. In the planted fault's copy of the tree the
 extraction folder could not be made relative to the tree, so it is
 passed as an absolute path.
+
+47. Tracking group switched through a dead band
+-----------------------------------------------
+
+The group's transmission gate (1 um NMOS, 2 um PMOS, bulks on the rails)
+nearly turned off near mid-rail at ss_cold, about 115 kohm at 0.55 V, so
+the group's bottom plates lagged a fast input and the held charge carried
+odd harmonics: the transistor sine at ss_cold read HD3 -61.8 dBc. No
+block bench drove the group with a moving input. Each group plate is now
+switched by one 1 um NMOS in the sampler, on the boosted gate and the
+input, like the top-plate switch, and the sampler bench drives the group
+through its own inverters and the real trk and trkg chain
+(``group_ron`` gives the resistance over the input range).
+
+48. Group plates kicked at track start
+--------------------------------------
+
+The group's inverters let go of the plates before the boosted gate turns
+their switches on, and in that gap the top plates, already moving to the
+new input, pulled the floating plates up to 0.3 V past it. 21 fF of MIM
+on each group plate line holds the kick under the limit; the sampler
+bench's THD, with the capacitors in place, is the check that they do not
+slow the group too much.
+
+49. Static current spent on the stress row
+------------------------------------------
+
+A resistor across the clock pins, a sink on ``trk`` and a drop on the
+boot supply drew about 45 uW only to keep a clock edge's overshoot off
+the stress row. They are gone. The row now judges the level a terminal
+pair holds apart from the edges, and an edge's excursion against a kit
+inverter at fan-out 4 in the same bench (architecture, section 6). The
+``trk`` edge overshot 40 mV at ff_cold against 26 mV for the inverter,
+because its last stage drove little: 20 fF of MIM on ``trk`` and a
+long-channel second lead stage bring it under the reference.
+
+50. Held level microvolts over 1.32 V at ff_cold
+------------------------------------------------
+
+At ff_cold the supply is 1.32 V, the limit itself, so a node that rests
+on a rail reads over the limit as soon as any current pushes it past
+the rail. Two such currents remain in the sampler.
+
+- ``trk_rc``, the RC copy of ``trk`` on the xmarm gates, rests up to
+  0.54 mV above the supply in track. xmarm's source floats in track and
+  creeps up through xmarm for the whole phase, and its coupling drives
+  a few nA into the 62 kohm. This is ``sampler_stress`` at 1.32054 V
+  and the 2226 ps of ``sampler_stress_time``, the RC's tail lying above
+  1.32 V through the 3 ns edge window.
+- In hold the input, moving at up to 6 mV/ns, couples through the
+  overlaps of the switch and the group switches into the boosted gate,
+  which rests on ``trk`` through xmoff1 and xmrest, about 1 kohm. The
+  gate dips about 20 uV below ground, so the cascode's gate to drain
+  reads 1.32002 V (``sampler_cascode_hold``).
+
+Three attempts at the first, all run at ff_cold: an ideal resistor and
+capacitor in place of the rppd and MIM, and a CMOS delay in place of the
+RC, left ``trk_rc`` 0.4 to 0.8 mV above the supply. A minimum PMOS that
+parked xmarm's source on ``trk_rc`` in track held ``trk_rc`` 2 uV under
+the supply and brought the held level to 1.32002 V, but the parked
+source, now at the supply when ``trk_b`` rises, was kicked to 1.408 V at
+hold start, 65 mV past the reference inverter's overshoot, so
+``sampler_stress_edge`` failed; it was taken out again. Two attempts at the second, run
+on two frames at ff_cold: a 2 um xmrest in place of 1 um took the dip
+from 17.6 to 11.1 uV, and a 3.8 fF MIM from the other input onto each
+boosted gate, which cancels the differential coupling, to 0.47 uV, still
+below ground, at the cost of load on the boosted gate; neither went in.
+Neither can reach zero: a node held on a rail through any resistance
+moves past it by the coupled current times that resistance, and resting
+the gate above ground would need a bias current or a rest level that
+leaves the switch leaking at the lowest input. The three rows
+stay open at ff_cold with these figures; at ss_cold, where the supply is
+1.08 V, the held level is 1.290 V and no time is spent above 1.32 V.
+
+51. Held top plates drifting on the held-off comparator
+-------------------------------------------------------
+
+With the group driven, the sampler bench read -68.3 dBc at tt, against
+-73.3 dBc when its plates sat on the references, and the figure did not
+move with the group switch's width (0.35 to 2 um), its plate capacitor
+(0 to 60 fF), ideal references, the trk chain's loads or the old pin
+loads, all tried at tt. At hold start the group plates jump from the
+input to the references and step the held top plates. The comparator,
+held off in this bench, has its input pair's sources floating, and they
+follow that step slowly: at tt about 3 nA flows between the comparator's
+input and the top plate 12.5 ns into hold and 1.3 nA at 50 ns, moving
+the held plate by 0.2 to 0.4 mV over 100 ns, towards the common mode.
+Read at 12.5 ns and 25 ns in place of 6.25 ns the THD fell to -67.6 and
+-66.8 dBc, and a trkg falling about 2 ns later raised it to -72.2 dBc.
+The converter enables the comparator in hold, so its input pair does
+not float there. The bench keeps the comparator off and the read at
+half a bit cycle, as note 11 explains, so its figure holds this drift,
+and the model, which takes its polynomial from this bench, carries it
+as well; the transistor sine (``make sine``) is the figure without it.

@@ -45,6 +45,8 @@ def main():
     print(f"gain = {gain:.6g}")
     print(f"offset_mv = {(held.dc - source.dc) * 1e3:.4g}")
     print(f"thd_dbc = {held.thd_dbc():.4g}")
+    for order in range(2, len(held.phasors) + 1):
+        print(f"hd{order}_dbc = {20 * math.log10(held.amplitude(order) / held.amplitude(1)):.4g}")
     print(f"held_cm_v = {held_cm.mean():.5g}")
     print(f"aperture_ns = {aperture(held, source, folder / CLOCK, tone) * 1e9:.4g}")
 
