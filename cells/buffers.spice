@@ -141,7 +141,7 @@ xctrk       trk      vss cap_cmim w=3.6u l=3.6u  ;* 20 fF
 * The group's inverters must be off before the boosted gates rise, and
 * stay off until they have fallen. trkg rises from l_trk two stages ahead
 * of trk_b, which starts the bootstrap, and falls only after trk, delayed
-* by about 0.4 ns in long channels, has fallen too.
+* 0.7 ns (ff_cold) to 1 ns (tt) in long channels, has fallen too.
 xmplate1     late_b   trk      vdd vdd sg13_lv_pmos w=0.70u l=1.00u ng=1  ;* long channel for delay
 xmnlate1     late_b   trk      vss vss sg13_lv_nmos w=0.30u l=1.00u ng=1
 xmplate2     late     late_b   vdd vdd sg13_lv_pmos w=0.70u l=1.00u ng=1  ;* long channel for delay
