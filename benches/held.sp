@@ -62,8 +62,11 @@ xdut   vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 *--- Run ------------------------------------------------------------------------
 
 * From the first decision after the move to the end of the hold, which
-* is as long as a conversion's ten decide and three reset cycles.
-.tran 50p {tb+hold}
+* is as long as a conversion's ten decide and three reset cycles. The run
+* starts from zero with uic, since with the tracking group on the boosted
+* gates ngspice finds no operating point in track at ss_cold; the hold
+* from 4 ns to t0 charges the boot capacitors and sets every node.
+.tran 50p {tb+hold} uic
 .meas tran start_a find par('v(xdut.top_p)-v(xdut.top_n)') at={ta+move+6n}
 .meas tran end_a   find par('v(xdut.top_p)-v(xdut.top_n)') at={ta+hold-1n}
 .meas tran start_b find par('v(xdut.top_p)-v(xdut.top_n)') at={tb+move+6n}

@@ -42,9 +42,11 @@ rclk   clk_s clk 50
 
 *--- Logic outputs: track ends at edge 3, MSB cleared and bit 8 set at edge 4 ---
 
-* The operating point is taken in track, where the top plates follow the
-* input. A hold from 4 ns to t0 then charges the boot capacitors, which
-* only recharge in hold, before the track that is measured.
+* The run starts from zero with uic: with the tracking group on the
+* boosted gates, ngspice no longer finds an operating point in track,
+* even through its transient fallback. A hold from 4 ns to t0 charges the
+* boot capacitors, which only recharge in hold, and sets every node before
+* the track that is measured.
 vtrk   l_trk 0 pwl(0 {vdd} 4n {vdd} {4n+edge} 0 {t0} 0 {t0+edge} {vdd} {edge3+tco} {vdd} {edge3+tco+edge} 0)
 vdec   l_dec 0 pwl(0 0 {edge3+tco} 0 {edge3+tco+edge} {vdd})
 vdac9  l_dac9 0 pwl(0 {vdd} {edge4+tco} {vdd} {edge4+tco+edge} 0)
@@ -65,7 +67,7 @@ xdut   vinp vinn vrefp vrefn clk clk_l l_trk l_dec
 
 *--- Run ------------------------------------------------------------------------
 
-.tran 10p 182n
+.tran 10p 182n uic
 .meas tran strobe3 when v(xdut.strobe)={vdd/2} rise=1 from={edge3}
 .meas tran plate_p9 when v(xdut.p9)={vcm} rise=1 from={edge4}
 .meas tran plate_n9 when v(xdut.n9)={vcm} fall=1 from={edge4}

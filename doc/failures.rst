@@ -626,3 +626,16 @@ not float there. The bench keeps the comparator off and the read at
 half a bit cycle, as note 11 explains, so its figure holds this drift,
 and the model, which takes its polynomial from this bench, carries it
 as well; the transistor sine (``make sine``) is the figure without it.
+
+52. No operating point with the group on the boosted gates
+----------------------------------------------------------
+
+The settle and held benches took their operating point in track, which
+ngspice reached only through its transient fallback. With the group
+switches on the boosted gates the fallback failed too at ss_cold
+("timestep too small"), and both benches gave no figure. They now start
+from zero with uic, as the sampler, weights, range, ramp and power
+benches do, and the hold before the measured track charges the boot
+capacitors and sets every node. The settle bench at ss_cold then read
+3.98 ns for the MSB and 4.27 ns for the preamplifier, against 3.71 and
+4.05 ns before the group moved.
