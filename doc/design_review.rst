@@ -265,3 +265,175 @@ repaired, and the failure notes give the cause and fix.
      - Preamplifier loads drawn short, caught by the noise bench, which
        also takes the model to 52.7 dB at ss_hot (failure note 40).
      - ``faults`` in the CI run: the three faults of ``signoff/espsar.toml`` caught.
+
+Review of the built converter
+-----------------------------
+
+The built converter was read from three sides (circuits and benches, the
+model and measurement code, the drawn array with its rule script), and a
+whole-converter sine on transistors was held against the model with its
+noise off. Each finding below was repaired, and the failure notes give
+the cause and fix. The stress rows changed their definition with G2, and
+the paragraph after the table gives the new one and its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - G1
+     - At ss_cold the transistor sine read HD3 -61.8 dBc against
+       -71.9 dBc in the model. The tracking group's transmission gate
+       nearly turns off at mid-rail at ss 1.08 V -40 C, and no block
+       bench drove the group with a moving input.
+     - serious
+     - Each group plate is switched by one 1 um NMOS in the sampler, on the
+       boosted gate and the input, so it has no dead band and opens with
+       the top plates; the group's inverters are off while the gate is up
+       (failure notes 47 and 48). The sampler bench drives the group
+       through its own inverters and the real trk and trkg chain.
+     - ``group_ron`` (by hand, ``benches/frontend.toml``): 1.22 to
+       1.99 kohm at ss_cold and 0.68 to 0.88 kohm at ff_cold over 0.2 to
+       1.0 V. ``sampler`` rows ``sampler_thd`` and
+       ``sampler_thd_mismatch`` at every corner, ``sampler_group_overlap``
+       0 ps at every corner. ``make sine`` at every corner (datasheet,
+       SINE_RESULTS).
+   * - G2
+     - About 45 uW of static current (a resistor across the clock pins,
+       a sink on ``trk`` and a drop on the boot supply) was spent only to
+       keep a clock overshoot off the stress row.
+     - serious
+     - The three loads are gone. The stress rows judge the level a
+       terminal pair holds apart from the edges, and an edge's excursion
+       and its time above 1.32 V against a kit sg13g2 inverter at
+       fan-out 4 in the same bench (paragraph below; failure note 49).
+     - ``sampler`` rows ``sampler_stress``, ``sampler_stress_edge``,
+       ``sampler_stress_time``, ``sampler_boosted_channel``,
+       ``sampler_cascode_track`` and ``sampler_cascode_hold`` at every
+       corner; three stay open at ff_cold (failure note 50).
+       ``analog_power`` at tt: POWER_TT uW; ``make power-blocks`` splits
+       it by block (README section 1).
+   * - G3
+     - The kit's filler would add about 5 fF to Cp1 and Cp2, +0.54 LSB at
+       the first boundary.
+     - serious
+     - The kit's metal fill blockage is drawn over the whole boundary,
+       3 um past the rings, and the bridges are sized from the extraction
+       with it in place (failure notes 44 and 46).
+     - G3_RUN
+   * - G4
+     - The array had no pins or boundary, and its top plates left on
+       opposite sides 95 um apart.
+     - serious
+     - Line pins on Metal4 at the left (P) and right (N) edges, top-plate
+       pins on TopMetal2 at the top edge, 56 um apart and symmetric about
+       the array's axis with equal trunks, vss on TopMetal1, and a
+       boundary of 130.0 x 143.6 um (failure note 43).
+     - G4_RUN
+   * - G5
+     - The model's DNL and INL at 64 hits a code were its own counting
+       noise. A perfect converter read about 0.19 and 0.15 LSB.
+     - serious
+     - The histogram is taken with the noise off and the static transfer,
+       and a perfect converter's figure (ideal steps, no distortion) is
+       printed beside it.
+     - G5_RUN
+   * - G6
+     - Four mutants of the noise and parameter code (kT/C in Celsius, the
+       LSB doubled, the null-fit terms subtracted, the single steps
+       halved) passed every test.
+     - serious
+     - Known-answer tests for kT/C at two temperatures, the block
+       parameters and weight figures on canned logs, the LSB, the
+       distortion and a swapped bit sign. Six planted test bugs in
+       ``tests/mutants`` are each caught by ``tests/test_mutants.py``.
+     - G6_RUN
+   * - G7
+     - The sampler's harmonics were counted on top of the static
+       curvature of the weights bench, which already holds the static
+       part, and applied to the ramp, whose input moves slowly.
+     - moderate
+     - The sine takes the sampler's polynomial alone, referred to the held
+       fundamental, and the budget's distortion share comes from it. The
+       ramp agreement and the histogram take the static curvature alone.
+     - G7_RUN
+   * - G8
+     - ``xcap_amp`` was 1 x 1 um, under the kit's least MIM width and
+       area, so it could not be drawn.
+     - moderate
+     - 1.15 x 1.15 um, the least MIM the rules allow (failure note 41).
+     - G8_RUN
+   * - G9
+     - The P drive took two inverters from the logic and the N drive
+       one, and a large step put a common-mode spike of 0.18 V on the
+       top plates at ss_cold.
+     - moderate
+     - Both paths take two stages (a pass gate on the N side). The
+       spike's main cause was the plate NMOS, whose source sits at vrefn,
+       so it grew from 0.45 to two thirds of the PMOS width (failure
+       note 42).
+     - G9_RUN
+   * - G10
+     - Bottom-plate lines coupled by up to 33 fF at 0.24 um space.
+     - moderate
+     - Lines spread to 0.92 um, which brings the worst pair to 13.8 fF,
+       and the drivers gave back a third of their width.
+     - G10_RUN
+   * - G11
+     - The own rule script examined nothing on the array, and mutants of
+       its layer numbers and run lengths passed its tests.
+     - moderate
+     - Layers are read from the kit's layer table at run time, gaps and
+       wide shapes are printed per rule, and known-answer cases cover
+       each rule and layer, PWell:block, DigiSub and a wide line inside a
+       subcell.
+     - G11_RUN
+   * - G12
+     - One cut at each bridge link, top-plate row joint and unit.
+     - moderate
+     - Two cuts at every joint: 116 Via4 at 58 taps, 24 Via3 at 12 trunk
+       joints, 48 TopVia1 at the bridge links, spare slots and ring, and
+       8 TopVia2 at the 4 row exits.
+     - G12_RUN
+
+The stress rows after G2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until G2, ``sampler_stress`` took the largest voltage across any two
+terminals of a bootstrap device at any instant, edges included. Every
+node that a CMOS stage drives from rail to rail overshoots its rail at
+an edge by the stage's own Miller coupling, 26 mV for a kit inverter at
+fan-out 4 at ff_cold, so at 1.32 V the row could only be met by holding
+the clock pins inside the rails with static current, which G2 found to
+cost about 45 uW. The plan's section 6 now judges two things apart, and
+the sampler bench prints both at every corner and sample:
+
+- the level a terminal pair holds, outside the first 3 ns after each
+  track clock edge, at most 1.32 V (``sampler_stress``);
+- an edge's excursion above 1.32 V, no larger than the overshoot of a
+  kit sg13g2 inverter at fan-out 4 on the same clock in the same bench
+  (``sampler_stress_edge``, the excursion less the reference's), and no
+  longer than 100 ps in any edge window (``sampler_stress_time``).
+
+The limit itself is not eased: a held level over 1.32 V fails as before,
+and an edge may exceed it only by what a kit inverter without static
+current exceeds it by. No static current is spent on any of these rows.
+
+The pending item ``stress_exceptions`` is gone. It stood because the
+boosted gate node to ground, 2.18 V at ff_cold, was left out of
+``sampler_stress`` for the switch, xmin, xmfollow and xmoff1, while the
+plan excepted only the switch. The plan's section 6 now names every such
+device and what its oxide sees, and the bench prints them as rows of
+their own: ``sampler_boosted_channel``, the gate to channel (gate less
+the lower of source and drain) of the switch, the group switches, xmin
+and xmfollow, and ``sampler_cascode_track`` and ``sampler_cascode_hold``,
+the gate to drain of xmoff1 in each phase, with its source parked on
+``trk`` in track (``cascode_source_track_v``). Each is at most 1.32 V at
+every corner except ``sampler_cascode_hold`` at ff_cold, 1.32002 V,
+which stays open with three recorded attempts (failure note 50). The
+gate to bulk and drain to bulk of these devices, which the plan excepts,
+are printed as ``gate_bulk_v`` and judged by no row.

@@ -639,3 +639,16 @@ benches do, and the hold before the measured track charges the boot
 capacitors and sets every node. The settle bench at ss_cold then read
 3.98 ns for the MSB and 4.27 ns for the preamplifier, against 3.71 and
 4.05 ns before the group moved.
+
+53. Third harmonic of the transistor sine at ss_cold
+----------------------------------------------------
+
+With the group on the boosted gates, ``make sine`` read HD3 -64.5 dBc at
+ss_cold and -68.1 dBc at ss_hot on transistors, against -61.8 dBc at
+ss_cold before, while the sampler bench reads -82.6 dBc of THD at ss_cold
+and the model -73.6 dBc of HD3. The error is not the front end's held
+sample. A copy of the tree with a later decide enable read -65.6 dBc, so
+it is not the preamplifier's turn-on either. The cause is not located;
+the settling of the preamplifier and references between decisions at
+ss_cold, which the model takes as complete, is the next place to look
+(doc/crossings.rst, section 6).

@@ -75,12 +75,32 @@ leads. The logic and flow rows bear no corner and are printed under tt.
 The flow times its slow and fast libraries in one run: the setup slack is
 the slow corner's and the hold slack the fast corner's.
 
-The bootstrap stress reads exactly 1.32 V at ff_cold, because a few
-devices, such as the gate-pull-down cascode from its gate to its bulk,
-hold the whole supply. The switching pairs stay at least 9 mV below
-it there. The analog power rose from 70 uW in the first cut, and the
-clock-pin load of the sampler (failure note 21) accounts for about 45 uW
-of it at tt. The logic power, 194 uW, is over the plan's 150 uW. A run
+The sampler's stress rows judge the level that two terminals of a
+bootstrap device hold, outside the first 3 ns after each clock edge, and
+apart from it an edge's excursion over 1.32 V against a kit inverter at
+fan-out 4 in the same bench (doc/design_review.rst, after the table). At
+ff_cold the supply is the limit itself, and three rows miss it by
+microvolts: the held level (1.32054 V, an RC copy of `trk` pushed above
+the supply), the time above 1.32 V in an edge window (2226 ps, the same
+node) and the hold cascode's gate to drain (1.32002 V, the boosted gate
+pushed 20 uV below ground by the moving input). They are open with three
+recorded attempts each (failure note 50). No static current is spent on
+any stress row.
+
+The analog power at tt splits by block as below, from `make power-blocks`,
+which runs the power bench's circuit with one supply source per block
+(`benches/power_blocks.tcl` types that deck out from `benches/power.sp`
+and `cells/espsar.spice`). The run of this tree read 68.7 uW in all.
+
+| Block | Power at tt (uW) | Where it goes |
+|---|---|---|
+| Comparator | 46.6 | preamplifier bias while enabled, latch and SR latch |
+| Buffers | 14.3 | clock receiver, track chain, strobe gate and logic buffers |
+| References | 7.2 | bottom-plate charge of the array, through the drivers |
+| Sampler | 0.65 | boot capacitor recharge and gate drive |
+| Bottom-plate drivers, vdd | 0.003 | leakage only; they switch on the references |
+
+The logic power, 194 uW, is over the plan's 150 uW. A run
 of the flow script's power report with no input activity, outside CI,
 read 143 uW, the clock pins of 27 flip-flops and the clock tree. The settle bench's operating point is still
 reached through ngspice's transient fallback at one corner or more, as
@@ -135,6 +155,20 @@ as its formula's value less the capacitance extracted across it.
 The picture is made by `make layout-picture` (KLayout). Blue is Metal4
 (bottom-plate lines), green Metal5 (bottom plates), yellow MIM, red
 TopMetal1 (top plates and shields) and purple TopMetal2 (top-plate trunks).
+
+The boundary is a keep-out for the chip's metal on every layer: the
+kit's metal fill is blocked inside it (NoMetFiller), 3 um past the dummy
+rings and at the line and trunk ends, and the extraction that sizes the
+bridges is taken with that block in place. Fill outside the boundary needs
+no further distance; the `fill` bench below runs the kit's filler around
+the array and reads how far Cp1 and Cp2 move. Magic writes no blockage
+for the kit's Activ and GatPoly fill here, so that figure leaves them out
+(failure note 45), and no active or poly fill may be placed inside the
+boundary. The top-plate pins top_p and top_n are on TopMetal2 at the top
+edge, 56 um apart and symmetric about the array's axis, where the
+sampler and comparator are to sit. The bottom-plate lines end in Metal4
+pins at the left edge (side P) and the right edge (side N), and vss is a
+TopMetal1 pin.
 
 `signoff run signoff/cdac.toml` signs the array off alone. It checks DRC
 in the kit's deck and LVS, extracts the array with capacitance only, runs
@@ -301,9 +335,9 @@ and p9 and n9 cross at 268.8 ns. At every strobe the top-plate common
 mode lies between 0.589 and 0.591 V, with short spikes at the
 bottom-plate edges that are over before the strobe. Each decision is held
 until the next strobe, and the enable falls at the edge that registers the
-code. In the same frame at ss_cold the common-mode spike at the MSB
-transition reaches 0.78 V, and p0 is pushed to 1.15 V, above Vrefp, by
-its neighbouring lines before its driver pulls it back.
+code. With both plate drives two stages deep (G9), the
+common-mode spike of the top plates at the MSB transition is 97 mV at
+ss_cold in the settle bench (`top_cm_spike_mv`), against 0.78 V before.
 
 ![One frame of the ramp at tt](doc/waves_tt.png)
 
