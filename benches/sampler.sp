@@ -16,7 +16,7 @@ espsar sampler bench
 .param track   = {3*tbit}
 .param tread   = {tbit/2}
 .param lead    = 100n
-.param frames  = 64
+.param frames  = 32                        $ the shortest record the harmonic fit takes, for CI time
 .param fin     = {1973/(4096*frame)}   $ bin 1973 of a 4096-point record
 .param vcm     = 0.6
 .param vpeak   = 0.4

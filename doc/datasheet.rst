@@ -543,6 +543,74 @@ The comparator noise is the largest part after quantisation at every
 corner but ff_cold, where the third harmonic of the input transfer leads.
 At ss_cold and ff_cold the model's noise parameter is read at -40 C.
 
+4.5 Transistor sine
+~~~~~~~~~~~~~~~~~~~
+
+``make sine`` converts 64 samples of a coherent sine, tone 31 of 64
+(2.4219 MHz), at 1.6 Vpp on transistors at each corner: the converter as
+signed off, with the extracted array and no device noise, each slice of
+eight conversions after its own warm-up frame. The model then converts
+the same sampled inputs with its noise off. The run of commit 98b3814
+took 26.5 minutes on six cores; ``doc/crossings.rst``, section 6, gives
+every harmonic and the code differences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SNDR, transistors (dB)
+     - 60.37
+     - 61.14
+     - 60.08
+     - 61.46
+   * - SNDR, model with its noise off (dB)
+     - 60.25
+     - 60.90
+     - 61.15
+     - 61.47
+   * - Third harmonic, transistors (dBc)
+     - -87.6
+     - -68.1
+     - -64.5
+     - -71.8
+   * - Third harmonic, model (dBc)
+     - -66.1
+     - -71.2
+     - -73.6
+     - -73.0
+   * - Fifth harmonic, transistors (dBc)
+     - -71.9
+     - -71.6
+     - -72.6
+     - -69.0
+   * - Fitted sampling offset of the model (ns)
+     - -0.10
+     - -0.19
+     - -0.19
+     - -0.08
+   * - Model less transistors after the fit, worst and rms (LSB)
+     - 1, 0.55
+     - 1, 0.43
+     - 1, 0.45
+     - 1, 0.43
+   * - CPU of the transistor slices (s)
+     - 2480
+     - 2224
+     - 2232
+     - 2189
+
+With 64 points each harmonic's bin also holds about -77 dBc of
+quantisation noise on average, so levels near that are the floor. The
+third harmonic misses -70 dBc at ss_hot and ss_cold, and the model's SNDR
+lies 1.07 dB above the transistors' at ss_cold; the cause of that third
+harmonic is not located (failure note 53). The first cut read -61.8 dBc
+of third harmonic at ss_cold.
+
 5. Timing
 ---------
 

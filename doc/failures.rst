@@ -652,3 +652,20 @@ it is not the preamplifier's turn-on either. The cause is not located;
 the settling of the preamplifier and references between decisions at
 ss_cold, which the model takes as complete, is the next place to look
 (doc/crossings.rst, section 6).
+
+54. Clean-clone CI over 30 minutes
+----------------------------------
+
+With the group driven, the sampler deck took about 128 s a run against
+80 s before, and it runs 37 times in CI: 24 times in its own bench and
+once in each model and ramp run, for their parameters. The first clean
+clone of this tree spent 1732 s on the converter's rows alone, 32.6
+minutes before the array's sign-off. Also, two planted faults no longer
+applied, and the group's fault stopped the weights bench's post, which
+signoff does not count as a catch. The sampler deck now holds 32 frames,
+the least its harmonic fit takes, the group's fault is judged by
+``sampler_thd``, which it misses by 15 to 31 dB at every corner, and
+``make check`` runs the two sign-offs side by side. With 32 frames the
+sampler's THD read -69.7, -69.5, -82.5 and -72.6 dBc at tt, ss_hot,
+ss_cold and ff_cold, against -68.3, -69.0, -82.6 and -72.3 dBc with 64;
+the spread is the drift of note 51, which is not a harmonic of the input.

@@ -233,12 +233,32 @@ from the routed netlist at the typical library to the transistors' analog
 power. The stated activity is half a toggle a cycle on the comparator
 input, an upper bound, with reset static.
 
-## 5 Crossings and the long ramp
+## 5 Crossings, the transistor sine and the long ramp
 
 `make crossings` runs the shortest bench of each block at four corners
 where the ranges cross (fast and hot at low and at high supply, and
 passives against transistors). It is not part of CI. Its figures and
-misses are in `doc/crossings.rst`.
+misses are in `doc/crossings.rst`; the run on this tree took 28 minutes
+on one core and missed seven rows, none of which gates the sign-off.
+
+`make sine` converts a coherent sine of 64 conversions near Nyquist
+(2.4219 MHz, 1.6 Vpp) on transistors at each sign-off corner, with no
+device noise, and the model with its noise off on the same sampled
+inputs. It is not part of CI. The run on this tree took 26.5 minutes on
+six cores, about 2200 to 2500 s of CPU a corner for the transistors.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| SNDR, transistors (dB) | 60.37 | 61.14 | 60.08 | 61.46 |
+| SNDR, model with its noise off (dB) | 60.25 | 60.90 | 61.15 | 61.47 |
+| Third harmonic, transistors (dBc) | -87.6 | -68.1 | -64.5 | -71.8 |
+| Fitted sampling offset of the model (ns) | -0.10 | -0.19 | -0.19 | -0.08 |
+
+The third harmonic misses the -70 dBc that was expected at ss_hot and
+ss_cold, and the model lies 1.07 dB above the transistors at ss_cold. The
+front end's held sample does not carry it (the sampler bench reads
+-82.6 dBc of THD at ss_cold), and its cause is not located (failure note
+53, `doc/crossings.rst` section 6).
 
 `make ramp-long` converts a ramp of 64 inputs from -0.72 V to +0.72 V at
 ss_cold, in eight slices of eight conversions, and splits the endpoint
