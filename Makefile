@@ -99,14 +99,17 @@ endef
 test: build logic-smoke
 	$(PYTHON) -m pytest -q tests
 
-# The two sign-offs run side by side, so the array's checks fill the
-# cores that the converter's last long runs leave idle. Each log is
-# printed whole when both have ended, and either failing fails the rule.
-check: test
+# The tests and the two sign-offs run side by side, so the array's
+# checks and the tests fill the cores that the converter's last long runs
+# leave idle. Each log is printed whole when all have ended, and any one
+# failing fails the rule.
+check: build logic-smoke
 	@mkdir -p build; status=0; \
+	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
 	$(SIGNOFF) run $(CONFIG) > build/signoff_espsar.log 2>&1 & converter=$$!; \
 	$(SIGNOFF) run signoff/cdac.toml > build/signoff_cdac.log 2>&1 & array=$$!; \
-	wait $$converter || status=1; wait $$array || status=1; \
+	wait $$tests || status=1; wait $$converter || status=1; wait $$array || status=1; \
+	echo "$(PYTHON) -m pytest -q tests"; cat build/tests.log; \
 	echo "signoff run $(CONFIG)"; cat build/signoff_espsar.log; \
 	echo "signoff run signoff/cdac.toml"; cat build/signoff_cdac.log; \
 	exit $$status

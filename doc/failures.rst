@@ -665,7 +665,9 @@ applied, and the group's fault stopped the weights bench's post, which
 signoff does not count as a catch. The sampler deck now holds 32 frames,
 the least its harmonic fit takes, the group's fault is judged by
 ``sampler_thd``, which it misses by 15 to 31 dB at every corner, and
-``make check`` runs the two sign-offs side by side. With 32 frames the
+``make check`` runs the two sign-offs side by side. That clean clone took
+30 minutes 3 seconds; ``make check`` now also runs the tests beside the
+sign-offs. With 32 frames the
 sampler's THD read -69.7, -69.5, -82.5 and -72.6 dBc at tt, ss_hot,
 ss_cold and ff_cold, against -68.3, -69.0, -82.6 and -72.3 dBc with 64;
 the spread is the drift of note 51, which is not a harmonic of the input.

@@ -304,8 +304,9 @@ last line is SIGNOFF PASS is signed off. Two commands do the work:
 - `make` builds the netlists, the logic library and the array's GDS, and
   runs one conversion ramp at tt, which prints its codes and its rows. It
   fails only when the ramp did not convert.
-- `make check` also runs the tests and then `signoff run
-  signoff/espsar.toml` and `signoff run signoff/cdac.toml` whole.
+- `make check` also runs the tests, `signoff run
+  signoff/espsar.toml` and `signoff run signoff/cdac.toml` whole, side by
+  side, and prints each log when all three have ended.
 
 `.ci/run` installs what is missing, prints the pending list and runs
 `make check`. The tree holds one folder for each kind of source.
