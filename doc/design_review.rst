@@ -301,7 +301,9 @@ the paragraph after the table gives the new one and its reason.
        1.0 V. ``sampler`` rows ``sampler_thd`` and
        ``sampler_thd_mismatch`` at every corner, ``sampler_group_overlap``
        0 ps at every corner. ``make sine`` at every corner (datasheet,
-       SINE_RESULTS).
+       section 4.5): third harmonic on transistors -87.6, -68.1,
+       -64.5 and -71.8 dBc at tt, ss_hot, ss_cold and ff_cold, so -70 dBc
+       is missed at ss_hot and ss_cold (failure note 53).
    * - G2
      - About 45 uW of static current (a resistor across the clock pins,
        a sink on ``trk`` and a drop on the boot supply) was spent only to
@@ -315,7 +317,7 @@ the paragraph after the table gives the new one and its reason.
        ``sampler_stress_time``, ``sampler_boosted_channel``,
        ``sampler_cascode_track`` and ``sampler_cascode_hold`` at every
        corner; three stay open at ff_cold (failure note 50).
-       ``analog_power`` at tt: POWER_TT uW; ``make power-blocks`` splits
+       ``analog_power`` at tt: 68.7 uW; ``make power-blocks`` splits
        it by block (README section 1).
    * - G3
      - The kit's filler would add about 5 fF to Cp1 and Cp2, +0.54 LSB at
@@ -324,7 +326,10 @@ the paragraph after the table gives the new one and its reason.
      - The kit's metal fill blockage is drawn over the whole boundary,
        3 um past the rings, and the bridges are sized from the extraction
        with it in place (failure notes 44 and 46).
-     - G3_RUN
+     - ``signoff/cdac.toml`` bench ``fill``, row ``fill_shift``
+       (at most 0.5 fF): in the clean-clone CI run the kit's filler put
+       3128 metal fill shapes around the array and Cp1 and Cp2 moved by
+       0.000 fF, the top-plate wiring by 0.096 fF.
    * - G4
      - The array had no pins or boundary, and its top plates left on
        opposite sides 95 um apart.
@@ -333,7 +338,9 @@ the paragraph after the table gives the new one and its reason.
        pins on TopMetal2 at the top edge, 56 um apart and symmetric about
        the array's axis with equal trunks, vss on TopMetal1, and a
        boundary of 130.0 x 143.6 um (failure note 43).
-     - G4_RUN
+     - ``signoff/cdac.toml`` DRC and LVS passed in the clean-clone
+       CI run; area 18,668 um2 (130.0 x 143.6 um). README section 3 gives
+       the keep-out and the pins.
    * - G5
      - The model's DNL and INL at 64 hits a code were its own counting
        noise. A perfect converter read about 0.19 and 0.15 LSB.
@@ -341,7 +348,10 @@ the paragraph after the table gives the new one and its reason.
      - The histogram is taken with the noise off and the static transfer,
        and a perfect converter's figure (ideal steps, no distortion) is
        printed beside it.
-     - G5_RUN
+     - ``model`` at every corner in the clean-clone CI run, noise off:
+       DNL +0.11, -0.26, -0.26 and +0.35 LSB and INL +0.38, +0.33, +0.54
+       and +0.74 LSB at tt, ss_hot, ss_cold and ff_cold, beside -0.016
+       LSB and at most 0.015 LSB for the perfect converter.
    * - G6
      - Four mutants of the noise and parameter code (kT/C in Celsius, the
        LSB doubled, the null-fit terms subtracted, the single steps
@@ -351,7 +361,9 @@ the paragraph after the table gives the new one and its reason.
        parameters and weight figures on canned logs, the LSB, the
        distortion and a swapped bit sign. Six planted test bugs in
        ``tests/mutants`` are each caught by ``tests/test_mutants.py``.
-     - G6_RUN
+     - ``tests/test_model.py`` and ``tests/test_mutants.py`` in the
+       clean-clone CI run: 296 passed and one expected failure, with each
+       of the six mutants caught.
    * - G7
      - The sampler's harmonics were counted on top of the static
        curvature of the weights bench, which already holds the static
@@ -360,13 +372,16 @@ the paragraph after the table gives the new one and its reason.
      - The sine takes the sampler's polynomial alone, referred to the held
        fundamental, and the budget's distortion share comes from it. The
        ramp agreement and the histogram take the static curvature alone.
-     - G7_RUN
+     - ``model`` row ``sndr`` at every corner (59.36 dB at worst, at
+       ss_hot) and ``model_agreement`` on the ramp (0 LSB at tt) in the
+       clean-clone CI run; ``tests/test_model.py``.
    * - G8
      - ``xcap_amp`` was 1 x 1 um, under the kit's least MIM width and
        area, so it could not be drawn.
      - moderate
      - 1.15 x 1.15 um, the least MIM the rules allow (failure note 41).
-     - G8_RUN
+     - ``comparator``, ``comparator_noise`` and ``settle`` at every
+       corner in the clean-clone CI run, all met (comparator delay 0.52 ns at tt, noise at most 0.27 mV).
    * - G9
      - The P drive took two inverters from the logic and the N drive
        one, and a large step put a common-mode spike of 0.18 V on the
@@ -376,13 +391,17 @@ the paragraph after the table gives the new one and its reason.
        spike's main cause was the plate NMOS, whose source sits at vrefn,
        so it grew from 0.45 to two thirds of the PMOS width (failure
        note 42).
-     - G9_RUN
+     - ``settle`` at ss_cold (``signoff sim``, this tree): common-mode
+       spike 97 mV, MSB skew between the P and N plates -271 ps, MSB
+       settling 3.98 ns of 5 and preamplifier settling 4.27 ns of 4.9.
    * - G10
      - Bottom-plate lines coupled by up to 33 fF at 0.24 um space.
      - moderate
      - Lines spread to 0.92 um, which brings the worst pair to 13.8 fF,
        and the drivers gave back a third of their width.
-     - G10_RUN
+     - ``array`` bench in the clean-clone CI run: worst line pair
+       13.81 fF (p8 to p7). ``settle`` row ``msb_settle`` at ss_cold after
+       the give-back: 3.98 ns of 5.
    * - G11
      - The own rule script examined nothing on the array, and mutants of
        its layer numbers and run lengths passed its tests.
@@ -391,14 +410,19 @@ the paragraph after the table gives the new one and its reason.
        wide shapes are printed per rule, and known-answer cases cover
        each rule and layer, PWell:block, DigiSub and a wide line inside a
        subcell.
-     - G11_RUN
+     - ``rules`` bench in the clean-clone CI run: 102 gaps beside 77
+       wide shapes measured, none under the wide-line space; the array
+       holds no N+ area, so LU.b examined none (a stretch row says so).
+       ``tests/test_rules.py`` holds the known-answer cases and the
+       mutants of a layer number and a run length.
    * - G12
      - One cut at each bridge link, top-plate row joint and unit.
      - moderate
      - Two cuts at every joint: 116 Via4 at 58 taps, 24 Via3 at 12 trunk
        joints, 48 TopVia1 at the bridge links, spare slots and ring, and
        8 TopVia2 at the 4 row exits.
-     - G12_RUN
+     - ``signoff/cdac.toml`` LVS and DRC passed in the clean-clone CI
+       run with the double cuts in place.
 
 The stress rows after G2
 ~~~~~~~~~~~~~~~~~~~~~~~~

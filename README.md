@@ -30,7 +30,7 @@ The datasheet is `doc/datasheet.rst`. What is open is listed in
 ## 1 Results
 
 The figures below come from one whole `.ci/run` of this tree in a clean
-clone (section 8). Each names the bench that made it, and the last column
+clone (section 8), except the power by block, from `make power-blocks`. Each names the bench that made it, and the last column
 says which netlist of the capacitor array the bench ran. A bench is run
 alone with `signoff sim signoff/espsar.toml BENCH --corner CORNER`.
 Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
@@ -38,40 +38,42 @@ Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench | Array |
 |---|---|---|---|---|---|---|---|
-| SNDR at 2.408 MHz, 1.6 Vpp, model (dB) | 59.95 | 59.36 | 59.68 | 59.46 | at least 56 | model | extracted |
-| SFDR, model (dBc) | 75.9 | 81.6 | 71.6 | 67.1 | 72, stretch | model | extracted |
-| ENOB, model (bits) | 9.67 | 9.57 | 9.62 | 9.58 | | model | extracted |
-| Worst DNL and INL, model histogram (LSB) | +0.20, -0.36 | -0.23, -0.25 | -0.25, +0.50 | +0.43, -0.79 | | model | extracted |
+| SNDR at 2.408 MHz, 1.6 Vpp, model (dB) | 59.85 | 59.36 | 60.11 | 60.40 | at least 56 | model | extracted |
+| SFDR, model (dBc) | 71.8 | 73.3 | 76.4 | 76.0 | 72, stretch | model | extracted |
+| ENOB, model (bits) | 9.65 | 9.57 | 9.69 | 9.74 | | model | extracted |
+| Worst DNL and INL, model histogram (LSB) | +0.11, +0.38 | -0.26, +0.33 | -0.26, +0.54 | +0.35, +0.74 | | model | extracted |
 | Missing codes, model histogram | 0 | 0 | 0 | 0 | | model | extracted |
-| Model less transistors on the ramp, worst (LSB) | 1 | 0 | 1 | 0 | 1 | ramp | extracted |
-| Ramp, worst endpoint-fit error (LSB) | 0.43 | 0.00 | 0.71 | 0.57 | 2 | ramp | extracted |
-| Ramp, first and last code | 78, 945 | 81, 942 | 80, 942 | 75, 948 | | ramp | extracted |
-| Input span (Vpp, differential) | 1.70 | 1.71 | 1.71 | 1.69 | at least 1.6 | weights | extracted |
-| Input gain at the null, top plates over input | 0.866 | 0.869 | 0.868 | 0.862 | | weights | extracted |
-| Bridge weight error, no mismatch (LSB) | 0.04 | 0.20 | 0.19 | 0.22 | | weights | extracted |
-| Code-512 step, DNL at the MSB boundary (LSB) | -0.01 | -0.20 | -0.20 | +0.22 | | weights | extracted |
-| MSB settling to 0.25 LSB from the clock edge (ns) | 2.82 | 3.69 | 3.73 | 2.38 | 5 | settle | extracted |
-| Preamplifier output within 0.25 LSB (ns) | 3.30 | 4.32 | 4.60 | 3.08 | 4.9 (plan) | settle | extracted |
-| Sampler THD at 2.408 MHz (dBc) | -73.2 | -74.2 | -76.6 | -73.2 | -67 (plan) | sampler | extracted |
-| Bootstrap device stress (V) | 1.20 | 1.12 | 1.16 | 1.32 | 1.32 (plan) | sampler | extracted |
-| Switch gate drive at the end of track (V) | 1.06 | 0.96 | 0.96 | 1.15 | at least 0.9 (plan) | sampler | extracted |
-| Held top plates, drift over a conversion (mV) | 0.012 | 0.015 | 0.014 | 0.011 | 0.36 (own) | held | extracted |
+| Model less transistors on the ramp, worst (LSB) | 0 | 1 | 1 | 1 | 1 | ramp | extracted |
+| Ramp, worst endpoint-fit error (LSB) | 0.57 | 1.00 | 0.86 | 0.57 | 2 | ramp | extracted |
+| Ramp, first and last code | 75, 948 | 77, 945 | 77, 946 | 71, 952 | | ramp | extracted |
+| Input span (Vpp, differential) | 1.69 | 1.70 | 1.70 | 1.68 | at least 1.6 | weights | extracted |
+| Input gain at the null, top plates over input | 0.867 | 0.870 | 0.869 | 0.864 | | weights | extracted |
+| Bridge weight error, no mismatch (LSB) | 0.06 | 0.25 | 0.24 | 0.18 | | weights | extracted |
+| Code-512 step, DNL at the MSB boundary (LSB) | +0.11 | -0.10 | -0.10 | +0.36 | | weights | extracted |
+| MSB settling to 0.25 LSB from the clock edge (ns) | 2.84 | 3.82 | 3.98 | 2.42 | 5 | settle | extracted |
+| Preamplifier output within 0.25 LSB (ns) | 3.66 | 4.34 | 4.27 | 3.32 | 4.9 (plan) | settle | extracted |
+| Sampler THD at 2.408 MHz (dBc) | -69.7 | -69.5 | -82.5 | -72.6 | -67 (plan) | sampler | extracted |
+| Bootstrap stress, held level (V) | 1.20055 | 1.29241 | 1.28991 | 1.32054 | 1.32 (plan), open at ff_cold | sampler | extracted |
+| Switch gate drive at the end of track (V) | 1.04 | 0.94 | 0.94 | 1.12 | at least 0.9 (plan) | sampler | extracted |
+| Held top plates, drift over a conversion (mV) | 0.017 | 0.021 | 0.018 | 0.015 | 0.36 (own) | held | extracted |
 | Comparator delay at 1 mV overdrive (ns) | 0.52 | 0.96 | 0.94 | 0.31 | 3 | comparator | none |
 | Largest overdrive behind that delay (mV) | 0.94 | 0.95 | 0.95 | 0.93 | 1 | comparator | none |
 | Preamplifier gain | 8.2 | 6.7 | 7.7 | 10.1 | at least 6 (plan) | comparator | none |
-| Comparator noise at 85 C, .noise estimate (mV rms) | 0.26 | 0.28 | 0.28 | 0.24 | 0.5 | comparator_noise | none |
+| Comparator noise at 85 C, .noise estimate (mV rms) | 0.25 | 0.27 | 0.27 | 0.23 | 0.5 | comparator_noise | none |
 | Load resistors' share of that noise (mV rms) | 0.19 | 0.27 | 0.27 | 0.14 | at least 0.03 | comparator_noise | none |
-| Analog power at 5 MS/s, 1.6 Vpp input (uW) | 114.6 | | | | 350 of 500 | power | extracted |
+| Analog power at 5 MS/s, 1.6 Vpp input (uW) | 68.7 |  |  |  | 350 of 500 | power | extracted |
 | Logic power, routed, typical library, 80 MHz (uW) | 194.0 | | | | | power | none |
-| Total power at 5 MS/s (uW) | 308.6 | | | | 500 | power | extracted |
+| Total power at 5 MS/s (uW) | 262.7 |  |  |  | 500 | power | extracted |
 | Logic: failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic | none |
 | Logic flow: setup and hold slack (ns), route violations | 0.114, 0.216, 0 | | | | at least 0, 0 | flow | none |
 
 The model's figures come from its own block decks at each corner, on the
 extracted array. The worst SNDR is 59.36 dB at ss_hot, so the stretch row
-of 59 dB is met too, while the stretch SFDR of 72 dBc is missed at
-ss_cold and ff_cold, where the third harmonic of the input transfer
-leads. The logic and flow rows bear no corner and are printed under tt.
+of 59 dB is met too, while the stretch SFDR of 72 dBc is missed at tt
+(71.8 dBc), where the third harmonic that the model takes from the
+sampler bench leads (failure note 51). The model's DNL and INL are taken
+with its noise off; a perfect converter reads -0.016 LSB and at most
+0.015 LSB there. The logic and flow rows bear no corner and are printed under tt.
 The flow times its slow and fast libraries in one run: the setup slack is
 the slow corner's and the hold slack the fast corner's.
 
@@ -123,16 +125,16 @@ and code 1023 and runs the comparator bench on the same sample.
 
 | Row | Mean | Worst | Limit | Bench |
 |---|---|---|---|---|
-| Bridge weight error, converter (LSB) | 0.10 | 0.25 | 1 | weights |
-| Bridge weight error, array alone (LSB) | 0.08 | 0.17 | 1 | array (cdac.toml) |
+| Bridge weight error, converter (LSB) | 0.12 | 0.41 | 1 | weights |
+| Bridge weight error, array alone (LSB) | 0.13 | 0.27 | 1 | array (cdac.toml) |
 | Comparator offset at the top plates (mV) | -0.09 | +11.9 | ±20 (own) | range |
-| Comparator delay at 1 mV overdrive (ns) | 0.55 | 0.77 | 3 | range |
-| Largest overdrive behind that delay (mV) | 0.944 | 0.945 | 1 | range |
-| Preamplifier gain | 8.08 | 6.77 | at least 6 (plan) | range |
-| Sampler THD at 2.408 MHz (dBc) | -73.3 | -72.7 | -67 (plan) | sampler |
-| Sampler held offset (mV) | +0.015 | +0.114 | ±10 (own) | sampler |
+| Comparator delay at 1 mV overdrive (ns) | 0.52 | 0.96 | 0.94 | 0.31 |
+| Largest overdrive behind that delay (mV) | 0.94 | 0.95 | 0.95 | 0.93 |
+| Preamplifier gain | 8.2 | 6.7 | 7.7 | 10.1 |
+| Sampler THD at 2.408 MHz (dBc) | -69.8 | -69.4 | -67 (plan) | sampler |
+| Sampler held offset (mV) | -0.010 | -0.146 | ±10 (own) | sampler |
 | Input range, half full scale less offset (V) | 0.849 | 0.840 | at least 0.8 | range |
-| SNDR at 2.408 MHz, model, 5 samples (dB) | 59.52 | 59.16 | at least 56 (own) | model |
+| SNDR at 2.408 MHz, model, 5 samples (dB) | 59.36 | 58.76 | at least 56 (own) | model |
 
 The worst of each row is the sample furthest from its limit's side. The
 comparator offset ranges from -6.2 to +11.9 mV over the 20 samples, and
@@ -179,24 +181,27 @@ wide-metal spacing script (`layout/rules.py`). Its figures are below.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Bridge weight error, 20 samples at tt, mean and worst (LSB) | 0.08, 0.17 | 1 | array |
-| Bridge weight error, no mismatch, tt / ss_hot / ss_cold / ff_cold (LSB) | 0.04 / 0.21 / 0.21 / 0.20 | | array |
-| Cp1, each side (fF) | 12.6 | 22.3 (own) | array |
+| Bridge weight error, 20 samples at tt, mean and worst (LSB) | 0.13, 0.27 | 1 | array |
+| Bridge weight error, no mismatch, tt / ss_hot / ss_cold / ff_cold (LSB) | 0.07 / 0.26 / 0.26 / 0.16 | | array |
+| Cp1, each side (fF) | 13.1 | 22.3 (own) | array |
 | Cp2, each side (fF) | 11.9 | 22.3 (own) | array |
-| Wiring across Cb1, each side (fF) | 0.076 | ±0.5 (own) | array |
-| Wiring across Cb2, each side (fF) | 0.148 | ±0.5 (own) | array |
-| Top plate to the lower sections and low-bit lines (fF) | 0.058 | 0.1 (own) | array |
-| Array's share of the top-plate parasitic, each side (fF) | 27.1 | 33.5 (own) | array |
+| Wiring across Cb1, each side (fF) | 0.087, 0.088 | ±0.5 (own) | array |
+| Wiring across Cb2, each side (fF) | 0.157, 0.158 | ±0.5 (own) | array |
+| Top plate to the lower sections and low-bit lines (fF) | 0.078 | 0.1 (own) | array |
+| Array's share of the top-plate parasitic, each side (fF) | 32.6, 32.5 | 33.5 (own) | array |
+| Worst coupling between two bottom-plate lines (fF) | 13.8 (p8 to p7) | | array |
+| Move of Cp1 or Cp2 with the kit's filler around the array (fF) | 0.000 | 0.5 | fill |
 | LU.b violations, N+ areas examined | 0, 0 | 0 (own) | rules |
-| Wide-metal spacing violations, shapes examined | 0, 101 | 0 (own) | rules |
-| Area (um2) | 15,483 (130.0 x 119.1 um) | | lvs |
+| Wide-metal spacing violations, gaps measured | 0, 102 | 0 (own) | rules |
+| Area (um2) | 18,668 (130.0 x 143.6 um) | | lvs |
 
 The extracted figures do not move with the corner, because the array is
 extracted once. The bridge error without mismatch does, because the MIM
 follows the capacitor corner while the wiring at the bridge nodes does
 not. The array holds no diffusion, so the LU.b script finds nothing to
-examine, and its stretch row says so. In the CI run, DRC in the kit's deck
-took 6 s, LVS 1 s and extraction 1 s. The planted fault
+examine, and its stretch row says so. In the clean-clone CI run, DRC in
+the kit's deck took 12 s, LVS 1 s and extraction 1 s, and the array's
+sign-off ended with SIGNOFF PASS. The planted fault
 `trunk_shield_missing.patch`, which leaves out the grounded Metal5 under
 the top-plate trunks, is caught by the row of top-plate coupling to the
 lower sections.
@@ -330,19 +335,19 @@ each, and say so. The other cells are hand-written.
 
 ## 8 Run time
 
-The clean-clone `.ci/run` behind these figures, of commit 3b4f2a8, took
-1426 s of wall time on 8 cores, with an empty HOME, and ended with SIGNOFF
-PASS for both configurations. Within it, the spec benches of
-`signoff/espsar.toml` took 1191 s and its three planted faults 115 s, and
-`signoff/cdac.toml` took 58 s for its benches and 20 s for its fault.
-One ramp bench run on one thread took 360 s of CPU at tt, 370 s at ss_hot,
-390 s at ss_cold and 380 s at ff_cold (its `cpu_s` figure), of which about
-160 s is the converter transient and the rest the block decks of the
-model's agreement. A model bench run takes about 4 minutes a corner.
-The first clean-clone run with the model took 2238 s, with the weights
-deck at a 20 ps step over 24 frames and a planted fault that reran the
-model at every corner. `make crossings` took 19 minutes on one core
-before the held bench was added to it.
+The clean-clone `.ci/run` behind these figures, of commit 69e0925, took
+1789 s (29 minutes 49 seconds) of wall time on 8 cores, with an empty
+HOME, and ended with SIGNOFF OPEN for `signoff/espsar.toml`, open only for
+the three sampler rows of failure note 50, and SIGNOFF PASS for
+`signoff/cdac.toml`. `make check` runs the tests and both sign-offs side
+by side: the spec rows of `signoff/espsar.toml` took 1636 s and its three
+planted faults 140 s, `signoff/cdac.toml` took 156 s for its rows and 43 s
+for its faults, and the tests 110 s. One ramp bench run on one thread took
+470 s of CPU at tt (its `cpu_s` figure), of which about 160 s is the
+converter transient and the rest the block decks of the model's agreement.
+The sampler deck holds 32 frames, about 64 s a run, and runs 37 times in
+CI (failure note 54). `make crossings` took 28 minutes on one core and
+`make sine` 26.5 minutes on six cores.
 
 ## 9 Converter waveforms at tt
 
