@@ -298,8 +298,10 @@ the paragraph after the table gives the new one and its reason.
        through its own inverters and the real trk and trkg chain.
      - ``group_ron`` (by hand, ``benches/frontend.toml``): 1.22 to
        1.99 kohm at ss_cold and 0.68 to 0.88 kohm at ff_cold over 0.2 to
-       1.0 V. ``sampler`` rows ``sampler_thd`` and
-       ``sampler_thd_mismatch`` at every corner, ``sampler_group_overlap``
+       1.0 V. ``sampler`` row ``sampler_thd`` at every corner (-69.7,
+       -69.5, -82.5 and -72.6 dBc in the clean-clone CI run) and
+       ``sampler_thd_mismatch`` at tt only, 20 samples (-69.4 dBc at
+       worst), not at the other corners, for CI time; ``sampler_group_overlap``
        0 ps at every corner. ``make sine`` at every corner (datasheet,
        section 4.5): third harmonic on transistors -87.6, -68.1,
        -64.5 and -71.8 dBc at tt, ss_hot, ss_cold and ff_cold, so -70 dBc
