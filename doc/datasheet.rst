@@ -123,7 +123,9 @@ The IP has the pins below.
      - code, offset binary, 1023 at the positive end, held for one frame
    * - valid
      - output
-     - high for one clock when data changes
+     - high for one clock when data changes; the first conversion after
+       power-up is not valid, although valid is high for it, and must be
+       discarded
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V, ground
@@ -695,6 +697,9 @@ follows.
    * - 13 to 15
      - The bottom plates return to mid code and the boot capacitors
        recharge.
+
+The first conversion after power-up is not valid, although valid is
+high for it, and must be discarded.
 
 Each bit cycle has 6.25 ns from the clock edge to the strobe. At ss_cold
 the array's MSB transition settles to 0.25 LSB in 3.73 ns and the

@@ -272,9 +272,10 @@ Review of the built converter
 The built converter was read from three sides (circuits and benches, the
 model and measurement code, the drawn array with its rule script), and a
 whole-converter sine on transistors was held against the model with its
-noise off. Each finding below was repaired, and the failure notes give
-the cause and fix. The stress rows changed their definition with G2, and
-the paragraph after the table gives the new one and its reason.
+noise off. Each finding below but G13 was repaired, and the failure
+notes give the cause and fix. The stress rows changed their definition
+with G2, and the paragraph after the table gives the new one and its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +426,13 @@ the paragraph after the table gives the new one and its reason.
        8 TopVia2 at the 4 row exits.
      - ``signoff/cdac.toml`` LVS and DRC passed in the clean-clone CI
        run with the double cuts in place.
+   * - G13
+     - The first conversion after power-up is wrong while valid is high
+       for it; no document said so.
+     - moderate
+     - Documented only: the pin tables and timing section say to discard
+       it.
+     - No run; the converter benches discard a warm-up frame.
 
 The stress rows after G2
 ~~~~~~~~~~~~~~~~~~~~~~~~
