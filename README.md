@@ -294,7 +294,7 @@ The IP has the ports below.
 | clk | input | 80 MHz bit clock |
 | rst_n | input | reset, active low, synchronous to clk |
 | data[9:0] | output | result, offset binary, 1023 at the positive end, held for one frame |
-| valid | output | high for one clock when data changes; the first conversion after power-up is not valid, although valid is high for it, and must be discarded |
+| valid | output | high for one clock in each frame, when a new code is registered on data; the first conversion after power-up is not valid, although valid is high for it, and must be discarded |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 
 ## 7 Building and testing
