@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/espsar.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := cells/cdac.spice cells/cdac_driver.spice cells/buffers.spice benches/weights.sp \
             benches/power_blocks.sp
@@ -99,19 +100,21 @@ endef
 test: build logic-smoke
 	$(PYTHON) -m pytest -q tests
 
-# The tests and the two sign-offs run side by side, so the array's
-# checks and the tests fill the cores that the converter's last long runs
-# leave idle. Each log is printed whole when all have ended, and any one
+# The tests and every sign-off run side by side, so the block checks and
+# the tests fill the cores that the converter's last long runs leave
+# idle. Each log is printed whole when all have ended, and any one
 # failing fails the rule.
 check: build logic-smoke
 	@mkdir -p build; status=0; \
-	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
-	$(SIGNOFF) run $(CONFIG) > build/signoff_espsar.log 2>&1 & converter=$$!; \
-	$(SIGNOFF) run signoff/cdac.toml > build/signoff_cdac.log 2>&1 & array=$$!; \
-	wait $$tests || status=1; wait $$converter || status=1; wait $$array || status=1; \
+	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & jobs=$$!; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
 	echo "$(PYTHON) -m pytest -q tests"; cat build/tests.log; \
-	echo "signoff run $(CONFIG)"; cat build/signoff_espsar.log; \
-	echo "signoff run signoff/cdac.toml"; cat build/signoff_cdac.log; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
 	exit $$status
 
 clean:

@@ -309,9 +309,19 @@ last line is SIGNOFF PASS is signed off. Two commands do the work:
 - `make` builds the netlists, the logic library and the array's GDS, and
   runs one conversion ramp at tt, which prints its codes and its rows. It
   fails only when the ramp did not convert.
-- `make check` also runs the tests, `signoff run
-  signoff/espsar.toml` and `signoff run signoff/cdac.toml` whole, side by
-  side, and prints each log when all three have ended.
+- `make check` also runs the tests and `signoff run` whole on every
+  configuration in signoff/, side by side, and prints each log when all
+  have ended.
+
+Besides the converter (`signoff/espsar.toml`) and the array
+(`signoff/cdac.toml`), the sampler, the comparator and the bottom-plate
+drivers each have a configuration of their own, which includes the
+block's locked limits and runs one row on that block, loaded as in the
+converter and with the drawn array: the front-end THD (`sampler.toml`),
+the comparator delay (`comparator.toml`) and the MSB settling
+(`cdac_driver.toml`). None of the three blocks is drawn yet, so signoff
+holds each row to the schematic and reports it open, and the rows and
+the layouts stand in `signoff/pending`.
 
 `.ci/run` installs what is missing, prints the pending list and runs
 `make check`. The tree holds one folder for each kind of source.
