@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/espsar.toml
-CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := cells/cdac.spice cells/cdac_driver.spice cells/buffers.spice benches/weights.sp \
             benches/power_blocks.sp
@@ -100,20 +100,33 @@ endef
 test: build logic-smoke
 	$(PYTHON) -m pytest -q tests
 
-# The tests and every sign-off run side by side, so the block checks and
-# the tests fill the cores that the converter's last long runs leave
-# idle. Each log is printed whole when all have ended, and any one
-# failing fails the rule.
+# On six cores or more the converter's sign-off takes all but two, and the
+# tests and the block sign-offs run one after another on the other two.
+# Running them all at full width starves the converter's ramps past their
+# time-out. On fewer cores everything runs in turn. Each log is printed
+# whole at the end, and any one failing fails the rule.
 check: build logic-smoke
-	@mkdir -p build; status=0; \
-	$(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & jobs=$$!; \
-	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
-	for job in $$jobs; do wait $$job || status=1; done; \
+	@mkdir -p build; rm -f build/*.status; \
+	cores=$$(nproc); side=2; main=$$((cores - side)); \
+	[ $$cores -ge 6 ] || { side=$$cores; main=$$cores; }; \
+	run() { log=$$1; shift; "$$@" > build/$$log.log 2>&1; echo $$? > build/$$log.status; }; \
+	blocks() { \
+	  run tests $(PYTHON) -m pytest -q tests; \
+	  for config in $(BLOCKS); do \
+	    run signoff_$$(basename $$config .toml) $(SIGNOFF) run -j $$side $$config; \
+	  done; }; \
+	if [ $$cores -ge 6 ]; then \
+	  run signoff_espsar $(SIGNOFF) run -j $$main $(CONFIG) & blocks & wait; \
+	else \
+	  blocks; run signoff_espsar $(SIGNOFF) run -j $$main $(CONFIG); \
+	fi; \
+	status=0; \
 	echo "$(PYTHON) -m pytest -q tests"; cat build/tests.log; \
-	for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; \
+	[ "$$(cat build/tests.status 2>/dev/null)" = 0 ] || status=1; \
+	for config in $(CONFIG) $(BLOCKS); do \
+	  log=signoff_$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/$$log.log; \
+	  [ "$$(cat build/$$log.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 

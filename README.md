@@ -310,8 +310,9 @@ last line is SIGNOFF PASS is signed off. Two commands do the work:
   runs one conversion ramp at tt, which prints its codes and its rows. It
   fails only when the ramp did not convert.
 - `make check` also runs the tests and `signoff run` whole on every
-  configuration in signoff/, side by side, and prints each log when all
-  have ended.
+  configuration in signoff/, and prints each log when all have ended.
+  On six cores or more the converter's sign-off runs on all but two of
+  them, beside the tests and the block sign-offs in turn on the other two.
 
 Besides the converter (`signoff/espsar.toml`) and the array
 (`signoff/cdac.toml`), the sampler, the comparator and the bottom-plate
