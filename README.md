@@ -346,17 +346,24 @@ each, and say so. The other cells are hand-written.
 
 ## 8 Run time
 
-The clean-clone `.ci/run` behind these figures, of commit 69e0925, took
-1789 s (29 minutes 49 seconds) of wall time on 8 cores, with an empty
-HOME, and ended with SIGNOFF OPEN for `signoff/espsar.toml`, open only for
-the three sampler rows of failure note 50, and SIGNOFF PASS for
-`signoff/cdac.toml`. `make check` runs the tests and both sign-offs side
-by side: the spec rows of `signoff/espsar.toml` took 1636 s and its three
-planted faults 140 s, `signoff/cdac.toml` took 156 s for its rows and 43 s
-for its faults, and the tests 110 s. One ramp bench run on one thread took
+The last clean-clone `.ci/run`, of commit 1e8c5e9 with an empty HOME,
+took 1630 s (27 minutes 10 seconds) of wall time and 10,045 s of user CPU
+on 8 cores. It ended with SIGNOFF OPEN for `signoff/espsar.toml`, open
+only for the three sampler rows of failure note 50, SIGNOFF PASS for
+`signoff/cdac.toml`, and SIGNOFF OPEN for the sampler, comparator and
+driver configurations, each open only for its row on a block not yet
+drawn. The converter's sign-off ran on six cores, its spec rows in 1503 s
+and its three planted faults in 114 s. On the other two cores the tests
+took 44 s, the rows of `signoff/cdac.toml` 202 s and its faults 62 s, and
+the rows of the driver, comparator and sampler configurations 87, 100 and
+112 s.
+
+The figures of section 1 come from the earlier clean-clone run of commit
+69e0925, which took 1789 s on 8 cores with the tests and the two
+sign-offs of that tree side by side. One ramp bench run on one thread took
 470 s of CPU at tt (its `cpu_s` figure), of which about 160 s is the
 converter transient and the rest the block decks of the model's agreement.
-The sampler deck holds 32 frames, about 64 s a run, and runs 37 times in
+The sampler deck holds 32 frames, about 64 s a run, and runs 41 times in
 CI (failure note 54). `make crossings` took 28 minutes on one core and
 `make sine` 26.5 minutes on six cores.
 
