@@ -671,3 +671,15 @@ sign-offs. With 32 frames the
 sampler's THD read -69.7, -69.5, -82.5 and -72.6 dBc at tt, ss_hot,
 ss_cold and ff_cold, against -68.3, -69.0, -82.6 and -72.3 dBc with 64;
 the spread is the drift of note 51, which is not a harmonic of the input.
+
+55. Ramp time-out with five sign-offs side by side
+--------------------------------------------------
+
+With the sampler, comparator and driver configurations added, ``make
+check`` first started all five sign-offs and the tests side by side,
+each on every core. The load stayed near 17 on 8 cores, and the ramp at
+tt ran past its 15-minute time-out, so ``ramp_inl``, ``ramp_inl_tt`` and
+``model_agreement`` gave no value. The converter's sign-off now takes all
+but two cores, and the tests and the block sign-offs run in turn on the
+other two. The next clean clone took 27 minutes 10 seconds and every
+row gave its value. The time-out was left as it was.
